@@ -62,18 +62,21 @@ Xls vddl vdda 0 psb phs phsn vt_lsup
 * The shaper rests with its holder tracking, as in cycles 1 to 4.
 Vp1 p1s 0 0
 Vpp pps 0 0
+Vpf pfs 0 0
 Vp2 p2s 0 {vlogic}
 Xb1 p1b p1s vddl 0 sg13g2_buf_2
 Xbp ppb pps vddl 0 sg13g2_buf_2
+Xbf pfb pfs vddl 0 sg13g2_buf_2
 Xb2 p2b p2s vddl 0 sg13g2_buf_2
 Xl1 vddl vdda 0 p1b ph1 ph1n vt_lsup
 Xlp vddl vdda 0 ppb php phpn vt_lsup
+Xlf vddl vdda 0 pfb phf phfn vt_lsup
 Xl2 vddl vdda 0 p2b ph2 ph2n vt_lsup
 
 * CORE
 * ires goes into a diode like the ix input rather than into ix, so the holder's
 * current does not move the 1/16 LSB test input.
-Xcore vdda 0 ibias ix isar ires pha phan phb phbn phs phsn ph1 ph1n php phpn ph2 ph2n q qn vt_core
+Xcore vdda 0 ibias ix isar ires pha phan phb phbn phs phsn ph1 ph1n php phpn phf phfn ph2 ph2n q qn vt_core
 XMLr ires ires 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
 
 * LOADS

@@ -162,13 +162,10 @@ if {[info script] eq $::argv0} {
   set channel [open $path r]
   set log [read $channel]
   close $channel
-  switch -- $bench {
-    top        {set figures [top_figures $log]}
-    comparator {set figures [comparator_figures $log]}
-    shaper     {set figures [shaper_figures $log]}
-    trim       {set figures [trim_figures $log]}
-    default    {fail "unknown bench '$bench'"}
+  if {$bench eq "" || [info procs ${bench}_figures] eq ""} {
+    fail "unknown bench '$bench'"
   }
+  set figures [${bench}_figures $log]
   foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
   }

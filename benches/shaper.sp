@@ -9,7 +9,7 @@ Vdda vdda 0 {vdd}
 * DEVICE UNDER TEST
 * ires returns to the ix node through its ammeter, as at the top level
 .include spice/veetad.spice
-Xdut vdda 0 ibias ixc isc ires pha phan phb phbn phs phsn ph1 ph1n php phpn ph2 ph2n q qn vt_core
+Xdut vdda 0 ibias ixc isc ires pha phan phb phbn phs phsn ph1 ph1n php phpn phf phfn ph2 ph2n q qn vt_core
 Vires ires ixn 0
 Xdn vdda vlog 0 q cmp vt_lsdn
 
@@ -80,18 +80,21 @@ Vphb pbd 0 pwl(0 0 {28*tk} 0 {28*tk+tr} {vlogic} {30*tk} {vlogic} {30*tk+tr} 0 {
 Vphs psd 0 pwl(0 0 {tr} {vlogic} {9*tk} {vlogic} {9*tk+tr} 0 {80*tk} 0) td={tk+tc} r=0
 Vph1 p1d 0 pwl(0 0 {tr} {vlogic} {8*tk} {vlogic} {8*tk+tr} 0 {80*tk} 0) td={tk} r=0
 Vphp ppd 0 pwl(0 0 {10*tk} 0 {10*tk+tr} {vlogic} {14*tk} {vlogic} {14*tk+tr} 0 {80*tk} 0) td={tk} r=0
+Vphf pfd 0 0
 Vph2 p2d 0 pwl(0 0 {15*tk} 0 {15*tk+tr} {vlogic} {79*tk} {vlogic} {79*tk+tr} 0 {80*tk} 0) td={tk} r=0
 Xba pal pad vlog 0 sg13g2_buf_2
 Xbb pbl pbd vlog 0 sg13g2_buf_2
 Xbs psl psd vlog 0 sg13g2_buf_2
 Xb1 p1l p1d vlog 0 sg13g2_buf_2
 Xbp ppl ppd vlog 0 sg13g2_buf_2
+Xbf pfl pfd vlog 0 sg13g2_buf_2
 Xb2 p2l p2d vlog 0 sg13g2_buf_2
 Xua vlog vdda 0 pal pha phan vt_lsup
 Xub vlog vdda 0 pbl phb phbn vt_lsup
 Xus vlog vdda 0 psl phs phsn vt_lsup
 Xu1 vlog vdda 0 p1l ph1 ph1n vt_lsup
 Xup vlog vdda 0 ppl php phpn vt_lsup
+Xuf vlog vdda 0 pfl phf phfn vt_lsup
 Xu2 vlog vdda 0 p2l ph2 ph2n vt_lsup
 
 * TEST SEQUENCE

@@ -38,11 +38,11 @@ ain [rsta cmp lo lo lo lo lo lo lo lo lo lo lo tw4a tw3a tw2a tw1a tw0a]
 + [rst_n cmpd o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 i4 i3 i2 i1 i0] toctl
 .model toctl adc_bridge in_low='vlogic/2' in_high='vlogic/2' rise_delay=10p fall_delay=10p
 actl [clk rst_n cmpd o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 i4 i3 i2 i1 i0]
-+ [pha phb phs ph1 php ph2 d3 d2 d1 d0 t4 t3 t2 t1 t0 c3 c2 c1 c0
++ [pha phb phs ph1 php phf ph2 d3 d2 d1 d0 t4 t3 t2 t1 t0 c3 c2 c1 c0
 +  q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 dvalid over] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vt_ctrl.vvp"]
-aout [pha phb phs ph1 php ph2 d3 d2 d1 d0 t4 t3 t2 t1 t0 c3 c2 c1 c0]
-+ [pha_r phb_r phs_r ph1_r php_r ph2_r d3_r d2_r d1_r d0_r t4_r t3_r t2_r t1_r t0_r
+aout [pha phb phs ph1 php phf ph2 d3 d2 d1 d0 t4 t3 t2 t1 t0 c3 c2 c1 c0]
++ [pha_r phb_r phs_r ph1_r php_r phf_r ph2_r d3_r d2_r d1_r d0_r t4_r t3_r t2_r t1_r t0_r
 +  c3_a c2_a c1_a c0_a] fromctl
 .model fromctl dac_bridge out_low=0 out_high='vlogic' t_rise=0.3n t_fall=0.3n
 
@@ -53,6 +53,7 @@ Xbphb phb_b phb_r vddl 0 sg13g2_buf_2
 Xbphs phs_b phs_r vddl 0 sg13g2_buf_2
 Xbph1 ph1_b ph1_r vddl 0 sg13g2_buf_2
 Xbphp php_b php_r vddl 0 sg13g2_buf_2
+Xbphf phf_b phf_r vddl 0 sg13g2_buf_2
 Xbph2 ph2_b ph2_r vddl 0 sg13g2_buf_2
 Xbd3 d3_b d3_r vddl 0 sg13g2_buf_2
 Xbd2 d2_b d2_r vddl 0 sg13g2_buf_2
@@ -67,7 +68,7 @@ Xbt0 t0_b t0_r vddl 0 sg13g2_buf_2
 * MACRO
 * Latches and hold nodes start in a defined state; conversion 1 is a reset conversion.
 .ic v(xdut.q)=0 v(xdut.qn)={vdd}
-Xdut vdda vddl 0 pha_b phb_b phs_b ph1_b php_b ph2_b d3_b d2_b d1_b d0_b
+Xdut vdda vddl 0 pha_b phb_b phs_b ph1_b php_b phf_b ph2_b d3_b d2_b d1_b d0_b
 + t4_b t3_b t2_b t1_b t0_b cmp veetad
 * wire load estimate of the decision line into the logic
 Cwcmp cmp 0 5f

@@ -11,6 +11,7 @@ module vt_ctrl (
   output logic        phs,
   output logic        ph1,
   output logic        php,
+  output logic        phf,
   output logic        ph2,
   output logic [3:0]  dac,
   output logic [4:0]  trim,
@@ -38,7 +39,7 @@ module vt_ctrl (
 
   vt_seq sequencer (
     .clk, .rst_n, .restart, .cycle, .tick, .quiet,
-    .pha, .phb, .phs, .ph1, .php, .ph2
+    .pha, .phb, .phs, .ph1, .php, .phf, .ph2
   );
 
   vt_sar approximation (

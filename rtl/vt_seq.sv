@@ -12,6 +12,7 @@ module vt_seq (
   output logic       phs,
   output logic       ph1,
   output logic       php,
+  output logic       phf,
   output logic       ph2
 );
 
@@ -50,14 +51,15 @@ module vt_seq (
   // PHASE DECODE
   // Decoded from the next count and registered, so each phase changes on the clock edge
   // that starts its tick, with no decode glitch.
-  function automatic logic [5:0] decode(input logic [2:0] c, input logic [3:0] t, input logic q);
-    logic a, b, s, one, p, two;
+  function automatic logic [6:0] decode(input logic [2:0] c, input logic [3:0] t, input logic q);
+    logic a, b, s, one, p, f, two;
     if (c == RES) begin
       a   = 1'b1;
       b   = 1'b0;
       s   = !q && (t <= 4'd8);
       one = (t <= 4'd7);
       p   = (t >= 4'd10) && (t <= 4'd13);
+      f   = 1'b0;
       two = (t == 4'd15);
     end else begin
       a   = (t <= 4'd7);
@@ -65,16 +67,17 @@ module vt_seq (
       s   = 1'b0;
       one = 1'b0;
       p   = 1'b0;
+      f   = 1'b0;
       two = !((c == 3'd3) && (t == 4'd15));
     end
-    return {a, b, s, one, p, two};
+    return {a, b, s, one, p, f, two};
   endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {pha, phb, phs, ph1, php, ph2} <= 6'b100001;
+      {pha, phb, phs, ph1, php, phf, ph2} <= 7'b1000001;
     end else begin
-      {pha, phb, phs, ph1, php, ph2} <= decode(cycle_next, tick_next, quiet_next);
+      {pha, phb, phs, ph1, php, phf, ph2} <= decode(cycle_next, tick_next, quiet_next);
     end
   end
 

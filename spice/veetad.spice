@@ -1,4 +1,4 @@
-.subckt veetad VDDA VDD VSS pha phb phs ph1 php ph2 d3 d2 d1 d0 t4 t3 t2 t1 t0 cmp
+.subckt veetad VDDA VDD VSS pha phb phs ph1 php phf ph2 d3 d2 d1 d0 t4 t3 t2 t1 t0 cmp
 
 * PHASES UP
 Xlpha VDD VDDA VSS pha pha_h pha_l vt_lsup
@@ -6,6 +6,7 @@ Xlphb VDD VDDA VSS phb phb_h phb_l vt_lsup
 Xlphs VDD VDDA VSS phs phs_h phs_l vt_lsup
 Xlph1 VDD VDDA VSS ph1 ph1_h ph1_l vt_lsup
 Xlphp VDD VDDA VSS php php_h php_l vt_lsup
+Xlphf VDD VDDA VSS phf phf_h phf_l vt_lsup
 Xlph2 VDD VDDA VSS ph2 ph2_h ph2_l vt_lsup
 
 * DAC BITS UP
@@ -25,7 +26,7 @@ Xlt0 VDD VDDA VSS t0 r0 r0n vt_lsup
 * ANALOG BLOCKS
 Xbg VDDA VSS r0 r1 r2 r3 r4 ix isar irefd ibias vt_bgcore
 Xdac VDDA VSS irefd b3 b3n b2 b2n b1 b1n b0 b0n isar vt_dac
-Xcore VDDA VSS ibias ix isar ix pha_h pha_l phb_h phb_l phs_h phs_l ph1_h ph1_l php_h php_l ph2_h ph2_l q qn vt_core
+Xcore VDDA VSS ibias ix isar ix pha_h pha_l phb_h phb_l phs_h phs_l ph1_h ph1_l php_h php_l phf_h phf_l ph2_h ph2_l q qn vt_core
 
 * DECISION DOWN
 Xldn VDDA VDD VSS q cmp vt_lsdn

@@ -1,4 +1,4 @@
-.subckt vt_shaper VDDA VSS ibias vbp sx ssar ires ph1 ph1n php phpn ph2 ph2n
+.subckt vt_shaper VDDA VSS ibias vbp sx ssar ires ph1 ph1n php phpn phf phfn ph2 ph2n
 
 * BIAS
 * PMOS units of 1 LSB at vbp, four of them form the diode that ibias pulls

@@ -43,23 +43,47 @@ proc top_figures {log} {
     fail "expected $kept conversion lines, found [llength $rows]"
   }
   set codes {}
+  set numbered {}
   foreach row $rows {
     if {[llength $row] != 2} {
       fail "garbled conversion line '$row'"
     }
+    set index [number [lindex $row 0] "conversion"]
     set code [number [lindex $row 1] "code"]
     if {$code < 0 || $code > 15 || $code != int($code)} {
       fail "code out of range: $code"
     }
+    if {$index != int($index)} {
+      fail "conversion number is not an integer: $index"
+    }
     lappend codes $code
+    lappend numbered [list [expr {int($index)}] $code]
   }
   set mean [expr {[::tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+
+  # Residue trajectory r(k) = r(k-1) + mean - code(k) from r(0) = 0, in conversion order.
+  # A gap or a repeat in the numbering would bend it, so both are refused.
+  set numbered [lsort -integer -index 0 $numbered]
+  set first [lindex $numbered 0 0]
+  set residue 0.0
+  set highest 0.0
+  set lowest 0.0
+  foreach pair $numbered {
+    lassign $pair index code
+    if {$index != $first} {
+      fail "conversion $index out of sequence, expected $first"
+    }
+    incr first
+    set residue [expr {$residue + $mean - $code}]
+    set highest [expr {max($highest, $residue)}]
+    set lowest [expr {min($lowest, $residue)}]
+  }
   set nominal [expr {15.0 * ($temperature + 50.0) / 165.0}]
   set spread [expr {[::tcl::mathfunc::max {*}$codes] - [::tcl::mathfunc::min {*}$codes]}]
   # VDDA's source current is negative in ngspice's convention.
   set idd [expr {-1e6 * $supply}]
   return [list mean_code $mean code_err_lsb [expr {abs($mean - $nominal)}] \
-      code_spread $spread idd_ua $idd]
+      code_spread $spread idd_ua $idd residue_span_lsb [expr {$highest - $lowest}]]
 }
 
 # COMPARATOR

@@ -68,6 +68,16 @@ refuse top_missing_conversion top top_missing.log
 refuse top_garbled_code top top_garbled.log
 refuse top_no_file top no_such_case.log
 
+# RESIDUE TRAJECTORY
+expect residue_alternating top top_residue_alternating.log {mean_code 7.5 1e-9  residue_span_lsb 0.5 1e-9}
+expect residue_pairs_double top top_residue_pairs.log {mean_code 7.5 1e-9  residue_span_lsb 1.0 1e-9}
+expect residue_swing top top_residue_swing.log {mean_code 7.0625 1e-9  residue_span_lsb 2.8125 1e-9}
+expect residue_swing_reversed top top_residue_swing_reversed.log {mean_code 7.0625 1e-9  residue_span_lsb 2.8125 1e-9}
+refuse residue_missing_conversion top top_residue_missing.log
+refuse residue_gap_in_numbers top top_residue_gap.log
+refuse residue_repeated_number top top_residue_repeat.log
+refuse residue_garbled_number top top_residue_garbled.log
+
 # COMPARATOR
 expect comparator_worst_negative comparator comparator_negative_slower.log {t_decide_ns 45 1e-9}
 expect comparator_worst_positive comparator comparator_positive_slower.log {t_decide_ns 45 1e-9}

@@ -114,6 +114,45 @@ proc comparator_figures {log} {
   return [list t_decide_ns $worst]
 }
 
+# OFFSET
+# Flip point of the comparator between the closest trials that decided 0 and 1, in LSB.
+# Every trial that decided 0 must have had less input than every trial that decided 1.
+proc offset_figures {log} {
+  set lsb [one_value $log lsb_a]
+  if {$lsb <= 0} {
+    fail "LSB must be positive, not $lsb"
+  }
+  set zeros {}
+  set ones {}
+  foreach row [raw_lines $log trial] {
+    if {[llength $row] != 2} {
+      fail "garbled trial line '$row'"
+    }
+    set input [number [lindex $row 0] "input difference"]
+    set decision [number [lindex $row 1] "decision"]
+    if {$decision == 0} {
+      lappend zeros $input
+    } elseif {$decision == 1} {
+      lappend ones $input
+    } else {
+      fail "unresolved decision '$decision' at $input A"
+    }
+  }
+  if {[llength $zeros] == 0 || [llength $ones] == 0} {
+    fail "need trials of both decisions, found [llength $zeros] zeros and [llength $ones] ones"
+  }
+  set below [::tcl::mathfunc::max {*}$zeros]
+  set above [::tcl::mathfunc::min {*}$ones]
+  if {$below >= $above} {
+    fail "a 0 at $below A lies above a 1 at $above A"
+  }
+  set width [expr {($above - $below) / $lsb}]
+  if {$width > 0.1} {
+    fail "flip point bracketed only to $width LSB"
+  }
+  return [list offset_lsb [expr {($below + $above) / (2.0 * $lsb)}] offset_bracket_lsb $width]
+}
+
 # SHAPER
 # Residue error as a fraction of the DAC LSB, worst of I_SAR at code 0 and code 15.
 proc shaper_figures {log} {

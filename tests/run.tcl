@@ -84,6 +84,19 @@ expect comparator_worst_positive comparator comparator_positive_slower.log {t_de
 expect comparator_wrong_sign comparator comparator_wrong_sign.log {t_decide_ns 999 0}
 refuse comparator_one_sign comparator comparator_one_sign.log
 
+# OFFSET
+expect offset_positive offset offset_positive.log {offset_lsb 0.5 1e-9  offset_bracket_lsb 0.0450205 1e-6}
+expect offset_negative offset offset_negative.log {offset_lsb -1.2 1e-9  offset_bracket_lsb 0.0409277 1e-6}
+expect offset_pairs_rising offset offset_pairs_rising.log {offset_lsb -0.279673 1e-6}
+expect offset_pairs_falling offset offset_pairs_falling.log {offset_lsb -0.279673 1e-6}
+refuse offset_one_decision offset offset_one_decision.log
+refuse offset_crossed offset offset_crossed.log
+refuse offset_unresolved offset offset_unresolved.log
+refuse offset_wide_bracket offset offset_wide.log
+refuse offset_no_lsb offset offset_no_lsb.log
+refuse offset_garbled offset offset_garbled.log
+refuse offset_no_file offset no_such_case.log
+
 # SHAPER
 expect shaper_worst_code0 shaper shaper_code0_worse.log {residue_err_lsb 0.0272851 1e-6}
 expect shaper_worst_code15 shaper shaper_code15_worse.log {residue_err_lsb 0.0409277 1e-6}

@@ -9,8 +9,11 @@ Veetad comparator: decision time at 1/16 LSB
 .param pos=1 tb=62.5n lstep=16u
 
 * SUPPLIES
-Vdda vdda 0 {vdd}
-Vdd vddl 0 {vlogic}
+* Both supplies come through about 13 ohm of package and bond-wire resistance.
+Vdda vdda_src 0 {vdd}
+XRdda vdda_src vdda 0 rppd w=10u l=0.5u
+Vdd vddl_src 0 {vlogic}
+XRdd vddl_src vddl 0 rppd w=10u l=0.5u
 
 * REFERENCE
 * About 10 uA whatever the corner's supply, into an NMOS diode that every source copies
@@ -97,7 +100,7 @@ XMLq 0 qlogic 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 let target = 73.3e-9 / 16
 let lnow = 16e-6
 let k = 0
-while k < 2
+while k lt 2
   op
   let step = abs(i(vmd))
   let lnow = lnow * step / target
@@ -111,7 +114,7 @@ let isar0 = 1e6 * abs(i(vms))
 set stepna = $&step
 set isarua = $&isar0
 set ok = 1
-if abs(step / (1e9 * target) - 1) > 0.02
+if abs(step / (1e9 * target) - 1) gt 0.02
   set ok = 0
 end
 
@@ -134,7 +137,7 @@ foreach sign 1 0
   let qend = -1
   meas tran tpha when v(pha)=$&half fall=2
   meas tran tphb when v(phb)=$&half rise=2
-  if (tpha > 0) & (tphb > 0)
+  if (tpha gt 0) & (tphb gt 0)
     meas tran tnode when split=0.5 rise=1 from=$&tpha
     meas tran qend find qside at=495n
   end
@@ -142,14 +145,14 @@ foreach sign 1 0
   let ixlow = 10
   meas tran ixtop max v(ix) from=10n to=500n
   meas tran ixlow min v(ix) from=10n to=500n
-  if ixtop > $ixmax
+  if ixtop gt $ixmax
     set ixmax = $&ixtop
   end
-  if ixlow < $ixmin
+  if ixlow lt $ixmin
     set ixmin = $&ixlow
   end
   set line$sign = "raw decide $&way -1 -1"
-  if (tnode > 0) & (qend > -1)
+  if (tnode gt 0) & (qend gt -1)
     * Second run with phb rising at the comparator pin when the input latch has decided,
     * so the figure holds the regeneration and the output latch's setup and delay.
     let tbnext = 62.5e-9 + tnode - tphb
@@ -163,13 +166,13 @@ foreach sign 1 0
     let tq = -1
     let qend = -1
     meas tran tpha2 when v(pha)=$&half fall=2
-    if tpha2 > 0
+    if tpha2 gt 0
       meas tran tq when qside=0 rise=1 from=$&tpha2
       meas tran qend find qside at=495n
     end
     let seconds = -1
     let high = (v(q)[length(v(q)) - 1] gt half)
-    if (tpha2 > 0) & (tq > 0)
+    if (tpha2 gt 0) & (tq gt 0)
       let seconds = tq - tpha2
     end
     set line$sign = "raw decide $&way $&seconds $&high"
@@ -179,7 +182,7 @@ end
 * RAW DECISIONS
 * benches/figures.tcl takes the worst of both signs; a wrong sign or a failed measure
 * gives 999 there, and a missing line fails the figure.
-if $ok > 0
+if $ok gt 0
   echo $line1
   echo $line0
 end

@@ -34,13 +34,13 @@ meas tran tnr trig v(a) val=$&vl rise=1 targ v(yn) val=$&vh fall=1
 meas tran tnf trig v(a) val=$&vl fall=1 targ v(yn) val=$&vh rise=1
 meas tran tdr trig v(y) val=$&vh rise=1 targ v(q) val=$&vl rise=1
 meas tran tdf trig v(y) val=$&vh fall=1 targ v(q) val=$&vl fall=1
-if (tr > 0) & (tf > 0) & (tnr > 0) & (tnf > 0)
+if (tr gt 0) & (tf gt 0) & (tnr gt 0) & (tnf gt 0)
   let dly = 1e9 * max(max(tr, tf), max(tnr, tnf))
   let skw = 1e9 * max(abs(tr - tf), abs(tnr - tnf))
   echo "lsup_delay_ns = $&dly"
   echo "lsup_skew_ns = $&skw"
 end
-if (tdr > 0) & (tdf > 0)
+if (tdr gt 0) & (tdf gt 0)
   let dld = 1e9 * max(tdr, tdf)
   echo "lsdn_delay_ns = $&dld"
 end

@@ -89,20 +89,20 @@ let bad = 0
 * The code of a conversion is read at its RES cycle's ph1 falling edge. Conversion 1 is
 * the reset conversion and 2 to 3 settle. Figures are made from these raw lines by
 * benches/figures.tcl, which fails on a missing one.
-while k < first + kept
+while k lt first + kept
   let tk = -1
   meas tran tk when v(ph1_b)=$&vl fall=$&k
-  if tk <= 0
+  if tk le 0
     let bad = 1
   end
-  if (k >= first) & (bad eq 0)
+  if (k ge first) & (bad eq 0)
     let b3 = -1
     let b0 = -1
     meas tran b3 find v(c3_a) at=$&tk
     meas tran b2 find v(c2_a) at=$&tk
     meas tran b1 find v(c1_a) at=$&tk
     meas tran b0 find v(c0_a) at=$&tk
-    if (b3 < 0) | (b0 < 0)
+    if (b3 lt 0) | (b0 lt 0)
       let bad = 1
     end
     let code = 8 * (b3 gt vl) + 4 * (b2 gt vl) + 2 * (b1 gt vl) + (b0 gt vl)
@@ -129,7 +129,7 @@ end
 * From pha falling to phb rising at the core's pins, after level shifting, in cycle 2 of conversion 5.
 meas tran tfa when v(xdut.pha_h)=$&vh fall=18
 meas tran trb when v(xdut.phb_h)=$&vh rise=18
-if (tfa > 0) & (trb > tfa)
+if (tfa gt 0) & (trb gt tfa)
   let window_ns = 1e9 * (trb - tfa)
   echo "window_ns = $&window_ns"
 end
@@ -141,13 +141,13 @@ let vq2 = v(xdut.xbg.c2) - v(xdut.xbg.e2)
 let vq3 = v(xdut.xbg.c3)
 let vqg = v(xdut.xbg.gbase)
 let vce = vecmax(vq1)
-if vecmax(vq2) > vce
+if vecmax(vq2) gt vce
   let vce = vecmax(vq2)
 end
-if vecmax(vq3) > vce
+if vecmax(vq3) gt vce
   let vce = vecmax(vq3)
 end
-if vecmax(vqg) > vce
+if vecmax(vqg) gt vce
   let vce = vecmax(vqg)
 end
 echo "vce_max_v = $&vce"

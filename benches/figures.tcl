@@ -210,6 +210,53 @@ proc trim_figures {log} {
       trim_monotonic $monotonic]
 }
 
+# DAC
+# Integral nonlinearity of the 16 codes against the end-point line, in LSB and at 11 K a code.
+proc dac_figures {log} {
+  set currents [dict create]
+  foreach row [raw_lines $log dac] {
+    if {[llength $row] != 2} {
+      fail "garbled dac line '$row'"
+    }
+    set code [number [lindex $row 0] "code"]
+    if {$code != int($code) || $code < 0 || $code > 15 || [dict exists $currents [expr {int($code)}]]} {
+      fail "bad or repeated DAC code '$code'"
+    }
+    dict set currents [expr {int($code)}] [number [lindex $row 1] "current"]
+  }
+  if {[dict size $currents] != 16} {
+    fail "expected 16 DAC codes, found [dict size $currents]"
+  }
+  set zero [dict get $currents 0]
+  set lsb [expr {([dict get $currents 15] - $zero) / 15.0}]
+  if {$lsb <= 0} {
+    fail "full scale is not above code 0"
+  }
+
+  # Code 15 is read at the start and at the end of the run, so a DAC that is still
+  # settling from a code step is refused.
+  set repeats [raw_lines $log repeat]
+  if {[llength $repeats] != 1 || [llength [lindex $repeats 0]] != 2 || [lindex $repeats 0 0] ne "15"} {
+    fail "expected one 'raw repeat 15 CURRENT' line"
+  }
+  set again [number [lindex $repeats 0 1] "repeated current"]
+  if {abs($again - [dict get $currents 15]) > 1e-3 * $lsb} {
+    fail "code 15 moved by [expr {($again - [dict get $currents 15]) / $lsb}] LSB between its two readings"
+  }
+
+  set worst 0.0
+  set worst_code 0
+  for {set code 1} {$code < 15} {incr code} {
+    set inl [expr {([dict get $currents $code] - $zero) / $lsb - $code}]
+    if {abs($inl) > abs($worst)} {
+      set worst $inl
+      set worst_code $code
+    }
+  }
+  return [list lsb_na [expr {1e9 * $lsb}] inl_worst_lsb $worst inl_code $worst_code \
+      inl_max_lsb [expr {abs($worst)}] inl_k [expr {11.0 * abs($worst)}]]
+}
+
 # MAIN
 if {[info script] eq $::argv0} {
   lassign $argv bench path

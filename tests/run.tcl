@@ -112,6 +112,18 @@ expect trim_steps_low_high trim trim_uneven.log {trim_step_min_k 1.1 1e-6  trim_
 expect trim_steps_high_low trim trim_uneven_swapped.log {trim_step_min_k 1.1 1e-6  trim_step_max_k 2.75 1e-6}
 refuse trim_missing_word trim trim_missing.log
 
+# DAC
+expect dac_known_answer dac dac_known.log {
+  lsb_na 73.3 1e-6  inl_worst_lsb 0.05 1e-6  inl_code 8 0  inl_max_lsb 0.05 1e-6  inl_k 0.55 1e-6
+}
+expect dac_gain_removed dac dac_gain.log {lsb_na 80 1e-6  inl_max_lsb 0 1e-9}
+expect dac_worst_second dac dac_worst_second.log {inl_worst_lsb -0.06 1e-6  inl_code 10 0  inl_k 0.66 1e-6}
+expect dac_worst_first dac dac_worst_first.log {inl_worst_lsb -0.06 1e-6  inl_code 5 0  inl_k 0.66 1e-6}
+refuse dac_missing_code dac dac_missing.log
+refuse dac_garbled_current dac dac_garbled.log
+refuse dac_sample_moved dac dac_moved.log
+refuse dac_no_file dac no_such_case.log
+
 puts "$passed passed, $failed failed"
 if {$missed > 0} {
   puts "$missed listed misses"

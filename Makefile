@@ -2,7 +2,16 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/veetad.toml
 RTL     := rtl/vt_seq.sv rtl/vt_sar.sv rtl/vt_dec.sv rtl/vt_ctrl.sv
 
-.PHONY: all rtl test convert signoff clean
+JOBS    ?= 2
+
+# -40 to 95 C in 15 K steps, then 105 C
+SWEEP_TEMPS       ?= -40,-25,-10,5,20,35,50,65,80,95,105
+CROSSINGS         ?= slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
+CROSSINGS_BENCHES ?= startup stab dac levels comparator shaper
+SWEEP_OUT         ?= build/sweep
+CROSSINGS_OUT     ?= build/crossings
+
+.PHONY: all rtl test convert sweep crossings signoff clean
 
 all: rtl
 
@@ -19,6 +28,21 @@ test:
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) top --corner tt | tee build/convert.log
 	tclsh benches/convert.tcl build/signoff/veetad.sim.top/spec/top/tt/run.log
+
+# Whole-circuit runs at tt over the temperature range, one line a temperature.
+# A temperature that gives no figures is printed as such and fails the target.
+sweep: rtl
+	mkdir -p $(dir $(SWEEP_OUT))
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 --at temp=$(SWEEP_TEMPS) -j $(JOBS) \
+	  --out $(SWEEP_OUT) > $(SWEEP_OUT).log 2>&1; simulated=$$?; \
+	tclsh benches/sweep.tcl $(SWEEP_OUT) $(SWEEP_TEMPS) > $(SWEEP_OUT).txt; tabulated=$$?; \
+	cat $(SWEEP_OUT).txt; test $$simulated -eq 0 && test $$tabulated -eq 0
+
+# Each block's shortest bench at the corner crossings of benches/crossings.toml.
+crossings:
+	mkdir -p $(dir $(CROSSINGS_OUT))
+	SIGNOFF=$(SIGNOFF) tclsh benches/crossings.tcl $(CROSSINGS_OUT) "$(CROSSINGS_BENCHES)" "$(CROSSINGS)" $(JOBS) \
+	  > $(CROSSINGS_OUT).txt; tabulated=$$?; cat $(CROSSINGS_OUT).txt; test $$tabulated -eq 0
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

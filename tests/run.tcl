@@ -124,6 +124,33 @@ refuse dac_garbled_current dac dac_garbled.log
 refuse dac_sample_moved dac dac_moved.log
 refuse dac_no_file dac no_such_case.log
 
+# SWEEP
+# Run folders as signoff leaves them, one for each {temperature case} pair, in a scratch folder.
+proc sweep {name runs temperatures} {
+  global root cases
+  set out [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "veetad_sweep_[pid]_$name"]
+  file delete -force $out
+  foreach {temperature case} $runs {
+    set folder [file join $out spec top "tt_temp_$temperature"]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* sweep test\n.temp $temperature"
+    close $channel
+    file copy [file join $cases $case] [file join $folder run.log]
+  }
+  set status [catch {exec tclsh [file join $root benches sweep.tcl] $out $temperatures 2>@1} output]
+  file delete -force $out
+  return [list $status $output]
+}
+
+lassign [sweep known {-40 top_cold.log 27 top_typical.log} -40,27] status output
+report sweep_known_answer [expr {$status == 0 && [regexp -line {^-40\.0 C +0\.7500 +0\.9091 +-0\.1591 +1 +yes$} $output]
+    && [regexp -line {^27\.0 C +7\.2500 +7\.0000 +\+0\.2500 +1 +yes$} $output]}] $output
+lassign [sweep missing {27 top_typical.log} 27,105] status output
+report sweep_missing_temperature [expr {$status != 0 && [regexp -line {^105\.0 C .* no \(no run at this temperature\)$} $output]}] $output
+lassign [sweep garbled {27 top_typical.log 50 top_garbled.log} 27,50] status output
+report sweep_garbled_run [expr {$status != 0 && [regexp -line {^50\.0 C .* no \(} $output]}] $output
+
 puts "$passed passed, $failed failed"
 if {$missed > 0} {
   puts "$missed listed misses"

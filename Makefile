@@ -21,6 +21,14 @@ build/rtl/vt_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# The drawn core, from its Magic script into build/layout (vt_comp.gds, vt_core.gds).
+PDK_ROOT ?= /opt/pdk
+.PHONY: layout
+layout:
+	rm -f build/layout/vt_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vt_core.tcl < /dev/null
+	test -s build/layout/vt_core.gds
+
 test:
 	tclsh tests/run.tcl
 

@@ -67,13 +67,4 @@ XMRP2 qn q VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XMRN1 qn yn stackqn VSS sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XMRN2 stackqn q VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 
-* wire load estimate
-C1 a VSS 3f
-* wire load estimate
-C2 b VSS 3f
-* wire load estimate
-C3 ix VSS 5f
-* wire load estimate
-C4 isar VSS 5f
-
 .ends

@@ -79,7 +79,7 @@ Xl2 vddl vdda 0 p2b ph2 ph2n vt_lsup
 * CORE
 * ires goes into a diode like the ix input rather than into ix, so the holder's
 * current does not move the 1/16 LSB test input.
-Xcore vdda 0 ibias ix isar ires pha phan phb phbn phs phsn ph1 ph1n php phpn phf phfn ph2 ph2n q qn vt_core
+Xcore vdda 0 ibias ix isar ires pha phan phb phbn phs phsn ph1 php phf phfn ph2 ph2n q qn vt_core
 XMLr ires ires 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
 
 * LOADS
@@ -90,7 +90,8 @@ XMLq 0 qlogic 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ic v(xcore.xcomp.xn)={vdd} v(xcore.xcomp.yn)={vdd} v(q)={vdd * pos} v(qn)={vdd * (1 - pos)}
 * The shaper's hold nodes and drain latches float at the operating point.
 .ic v(xcore.xshaper.gh)=0 v(xcore.xshaper.gx)=0.9 v(xcore.xshaper.gs)=0.9 v(xcore.xshaper.gp)={vdd-1}
-+ v(xcore.xshaper.qa)=0 v(xcore.xshaper.qan)={vdd} v(xcore.xshaper.qb)={vdd} v(xcore.xshaper.qbn)=0
++ v(xcore.xshaper.gf)={vdd-0.75} v(xcore.xshaper.hc)={vdd-0.8} v(xcore.xshaper.qf)=0 v(xcore.xshaper.qfn)={vdd}
++ v(xcore.xshaper.qa)=0 v(xcore.xshaper.qan)={vdd} v(xcore.xshaper.qh)={vdd} v(xcore.xshaper.qhb)=0
 
 .control
 * Every tran opens a new plot, so state that spans runs is kept in variables.

@@ -22,7 +22,9 @@ module vt_ctrl (
 );
 
   logic [2:0] cycle;
-  logic [3:0] tick;
+  logic [4:0] tick;
+  logic       take;
+  logic       last;
   logic       quiet;
   logic       done;
   logic       restart;
@@ -30,7 +32,7 @@ module vt_ctrl (
   // TRIM WORD
   // A new word is taken only between conversions, and restarts the holder and decimator.
   // Reset gives the nominal word, so a different trim_in restarts at the first boundary.
-  assign restart = (trim_in != trim) && (cycle == 3'd4) && (tick == 4'd15);
+  assign restart = (trim_in != trim) && (cycle == 3'd4) && last;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)       trim <= 5'b10000;
@@ -38,12 +40,12 @@ module vt_ctrl (
   end
 
   vt_seq sequencer (
-    .clk, .rst_n, .restart, .cycle, .tick, .quiet,
+    .clk, .rst_n, .restart, .cycle, .tick, .take, .last, .quiet,
     .pha, .phb, .phs, .ph1, .php, .phf, .ph2
   );
 
   vt_sar approximation (
-    .clk, .rst_n, .cycle, .tick, .cmp, .dac, .code, .done
+    .clk, .rst_n, .cycle, .take, .last, .cmp, .dac, .code, .done
   );
 
   vt_dec decimator (

@@ -4,7 +4,8 @@ module vt_sar (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [2:0] cycle,
-  input  logic [3:0] tick,
+  input  logic       take,          // take the decision on this tick
+  input  logic       last,          // last tick of the cycle
   input  logic       cmp,           // high when I_X > I_SAR
   output logic [3:0] dac,
   output logic [3:0] code,
@@ -15,8 +16,8 @@ module vt_sar (
 
   logic [3:0] result;
 
-  // The decision is taken at tick 14, one tick after the output latch has closed.
-  // Each transition is taken on the edge that ends tick 15, so dac and phases change together.
+  // The decision is taken one tick after the output latch has closed, and each transition
+  // on the edge that ends the cycle's last tick, so dac and phases change together.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       result <= 4'd0;
@@ -25,10 +26,10 @@ module vt_sar (
       done   <= 1'b0;
     end else begin
       done <= 1'b0;
-      if (cycle != RES && tick == 4'd14) begin
+      if (take) begin
         result[3 - cycle[1:0]] <= cmp;
       end
-      if (tick == 4'd15) begin
+      if (last) begin
         case (cycle)
           3'd0: dac <= {result[3], 3'b100};
           3'd1: dac <= {result[3:2], 2'b10};

@@ -26,7 +26,7 @@ Xlt0 VDD VDDA VSS t0 r0 r0n vt_lsup
 * ANALOG BLOCKS
 Xbg VDDA VSS r0 r1 r2 r3 r4 ix isar irefd ibias vt_bgcore
 Xdac VDDA VSS irefd b3 b3n b2 b2n b1 b1n b0 b0n isar vt_dac
-Xcore VDDA VSS ibias ix isar ix pha_h pha_l phb_h phb_l phs_h phs_l ph1_h ph1_l php_h php_l phf_h phf_l ph2_h ph2_l q qn vt_core
+Xcore VDDA VSS ibias ix isar ix pha_h pha_l phb_h phb_l phs_h phs_l ph1_h php_h phf_h phf_l ph2_h ph2_l q qn vt_core
 
 * DECISION DOWN
 Xldn VDDA VDD VSS q cmp vt_lsdn

@@ -1,195 +1,205 @@
-.subckt vt_shaper VDDA VSS ibias vbp sx ssar ires ph1 ph1n php phpn phf phfn ph2 ph2n
+.subckt vt_shaper VDDA VSS ibias sx ssar ires pha ph1 phs php phf phfn ph2 ph2n
 
 * BIAS
-* PMOS units of 1 LSB at vbp, four of them form the diode that ibias pulls
+* PMOS units of 1 LSB at ibias; four of them form the diode that the core's sink pulls
 XPB1 ibias ibias VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; long L for matching at 73 nA
 XPB2 ibias ibias VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XPB3 ibias ibias VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XPB4 ibias ibias VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Vbp ibias vbp 0 ; vbp is the diode gate, exported for vt_comp
 
-* FILTERED COPY OF VBP
-* vbp is shared with vt_comp, so the internal lines are fed from a 1 us low-pass copy
-XRF vbp vbpf VSS rppd w=0.5u l=960u ; about 500 kohm
+* FILTERED COPY OF IBIAS
+* ibias is shared with vt_comp, so the internal lines are fed from a 1 us low-pass copy
+XRF ibias vbpf VSS rppd w=0.5u l=960u ; about 500 kohm
 XKF vbpf VDDA cap_cmim w=36u l=36u ; 2 pF
 
-* NMOS unit line vbn, 4 LSB
-XPN1 vbn vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPN2 vbn vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPN3 vbn vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPN4 vbn vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNB1 vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; unit NMOS, 1 LSB each
-XNB2 vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNB3 vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNB4 vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* NMOS UNIT LINE
+XPN vbn vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=8
+XNB vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=8 ; 1 LSB a unit, eight keep the line stiff
 
-* NMOS cascode gate, two diodes above VSS at 2 LSB
-XPC1 vnc vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPC2 vnc vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNC1 vnc vnc vncm VSS sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; sets the sampler drains near 0.6 V
-XNC2 vncm vncm VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* NMOS CASCODE GATE
+XPC vnc vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=2
+XNC1 vnc vnc vncm VSS sg13_hv_nmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u ; sets the sampler drains near 0.5 V, so the cascodes stay saturated while sampling
+XNC2 vncm vncm VSS VSS sg13_hv_nmos w=0.5u l=5u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* PMOS cascode gate, two diodes below VDDA at 2 LSB
-XNP1 vpc vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNP2 vpc vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPP1 vpcm vpcm VDDA VDDA sg13_hv_pmos w=4u l=10u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XPP2 vpc vpc vpcm VDDA sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u ; vpc near VDDA - 1.7 V keeps ssar and pd below vpc + VTp in php
+* PMOS CASCODE GATES
+* About 1.3 times a memory cell's VSG below VDDA, so both the memory devices and their
+* cascodes stay saturated with the drains at the cells' own gate level. The holder's
+* cascodes get their own line, vph, because the copier's drain swings on vpc.
+XNP vpc vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=8
+XPP vpc vpc VDDA VDDA sg13_hv_pmos w=0.5u l=8u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=4
+XNH vph vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=4
+XPH vph vph VDDA VDDA sg13_hv_pmos w=0.5u l=8u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=2
+XNM vmo vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=2
+XPM vmo vmo VDDA VDDA sg13_hv_pmos w=0.5u l=8u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* QUIET PMOS LINES
-* vbq feeds the offset sources and vbl the holder limiter; both must hold still
-* between the phases that sample and reuse them, so nothing switched sits on them
-XNQ1 vbq vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNQ2 vbq vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNQ3 vbq vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNQ4 vbq vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPQ1 vbq vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPQ2 vbq vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPQ3 vbq vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPQ4 vbq vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNL1 vbl vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNL2 vbl vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNL3 vbl vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNL4 vbl vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPL1 vbl vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPL2 vbl vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPL3 vbl vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPL4 vbl vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* LIMITER LINE
+XNL vbl vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=4
+XPL vbl vbl VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u m=4 ; wide, so the limiters run in weak inversion and hardly degenerate their cells
 
 * SEPARATE LINE FOR THE TRACKING OUTPUT SINK
 * its drains collapse in ph2n, so it gets its own line to keep vbn quiet
-XPO1 vbo vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPO2 vbo vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPO3 vbo vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XPO4 vbo vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNO1 vbo vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNO2 vbo vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNO3 vbo vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XNO4 vbo vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XPO vbo vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=4
+XNO vbo vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=4
+
+* PRECHARGE LEVEL
+* Replica of the holder diode at its bias current, so sx and h start each tracking
+* phase at the level that the holder will hold them
+XRR vpre vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=6
+XMR ri vpre VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMRC vpre vph ri VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XKPR vpre VSS cap_cmim w=36u l=36u ; 2 pF takes the precharge charge with a small dip
+
+* HOLD CASCODE GATE
+* two memory-cell diodes below VDDA, so XHC keeps h at the replica level
+XMV1 va va VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMV2 vhc vhc va VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XVB vhc vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=6
+XKHC vhc VSS cap_cmim w=18u l=18u ; 0.5 pF
 
 * BIAS DECOUPLING
-* the lines see 2 to 3 V steps through the overlap of the switched drains
-XKBP vbp VDDA cap_cmim w=26u l=26u ; 1 pF
+* The lines see 2 to 3 V steps through the overlap of the switched drains.
+XKBP ibias VDDA cap_cmim w=26u l=26u ; 1 pF
 XKBN vbn VSS cap_cmim w=26u l=26u
 XKBO vbo VSS cap_cmim w=18u l=18u
-XKBQ vbq VDDA cap_cmim w=26u l=26u
 XKBL vbl VDDA cap_cmim w=26u l=26u
 XKNC vnc VSS cap_cmim w=26u l=26u
 XKPC vpc VDDA cap_cmim w=26u l=26u
+XKPH vph VDDA cap_cmim w=26u l=26u
+XKMO vmo VDDA cap_cmim w=18u l=18u
 
-* OFFSET SOURCES
-* 8 LSB into each sampler node and 12 LSB out of the copier drain, present in
-* every phase, so they cancel in I_RES and no cell ever runs dry in a reset conversion
-XAX1 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX2 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX3 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX4 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX5 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX6 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX7 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAX8 axi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAXC sx vpc axi VDDA sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XAS1 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS2 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS3 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS4 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS5 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS6 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS7 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAS8 asi vbq VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XASC ssar vpc asi VDDA sg13_hv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XAP1 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP2 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP3 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP4 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP5 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP6 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP7 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP8 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP9 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP10 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP11 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAP12 api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XAPC pd vnc api VSS sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* COPIER OFFSET
+* 18 LSB out of the copier drain in every phase, so the copier never runs dry and
+* its value cancels in I_RES
+XAP api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=18
+XAPC pd vnc api VSS sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* SAMPLER SWITCH DRIVE
+* The sampler switches swing only to vsw, three NMOS diodes above VSS, so their
+* channel charge and its mismatch between the two samplers fall about threefold.
+XPW vsw vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=2
+XW1 vsw vsw w1 VSS sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; a switch-like device with the switch's body effect
+XW2 w1 w1 w2 VSS sg13_hv_nmos w=1u l=5u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; two sampler-like diodes
+XW3 w2 w2 VSS VSS sg13_hv_nmos w=1u l=5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XKW vsw VSS cap_cmim w=18u l=18u ; 0.5 pF
+XWI1 ph1i ph1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XWI2 ph1i ph1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XWI3 ph1r ph1i VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XWI4 ph1r ph1i vsw VDDA sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 
 * I_X SAMPLER
 XMX xd gx VSS VSS sg13_hv_nmos w=3u l=5u as=1.2p ad=1.2p ps=6.8u pd=6.8u ; gm about 16 uS, settles well inside ph1
 XMXC sx vnc xd VSS sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; holds xd in both phases
-XSX gx ph1 sx VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XDX gx ph1n gx VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; half-size dummy
+XSX gx ph1r sx VSS sg13_hv_nmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XCX gx VSS cap_cmim w=5.75u l=5.75u ; 50 fF, matches XCS
 
 * I_SAR SAMPLER
 XMS sd gs VSS VSS sg13_hv_nmos w=3u l=5u as=1.2p ad=1.2p ps=6.8u pd=6.8u
 XMSC ssar vnc sd VSS sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XSS gs ph1 ssar VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XDS gs ph1n gs VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSS gs ph1r ssar VSS sg13_hv_nmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XCS gs VSS cap_cmim w=5.75u l=5.75u
+* ssar carries the same off switches as sx, so both samplers open onto the same load
+XDSH ssar VDDA VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; as XSHX
+XDSR ssar VDDA vpre VDDA sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; as XSPR
 
-* DYNAMIC PMOS COPIER
+* COARSE PMOS COPIER
 * copies I_SAR* from ssar in php and sources it into sx in ph2
-XMP pi gp VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u ; gm about 12 uS, settles in php
-XMPC pd vpc pi VDDA sg13_hv_pmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XSPG gp phps pd VDDA sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; narrow, its charge error is gm-scaled
-XDPG gp phpd gp VDDA sg13_hv_pmos w=0.165u l=0.45u as=0.07p ad=0.07p ps=1.2u pd=1.2u ; a little over half size, set for the least error at tt
-* The copier gate switch closes fast but opens over about 6 ns, so the diode loop
-* takes back most of the channel charge while the switch still conducts.
-XRS1 phpn phps VSS rppd w=0.5u l=600u
-XKS1 phps VSS cap_cmim w=3u l=3u
-XFS1 phps php VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; fast turn-on
-XRS2 php phpd VSS rppd w=0.5u l=600u
-XKS2 phpd VSS cap_cmim w=3u l=3u
-XFS2 phpd phpn VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XSPS pd qan ssar VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSPX pd qbn sx VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XCP gp VDDA cap_cmim w=6.3u l=6.3u ; 60 fF, settles within php even from a reset
+XMP pi gp VDDA VDDA sg13_hv_pmos w=14u l=1u as=5.6p ad=5.6p ps=28.8u pd=28.8u ; at the holder's current density, so pd sits near the holder's level
+XMPC pd vpc pi VDDA sg13_hv_pmos w=7u l=0.5u as=2.8p ad=2.8p ps=14.8u pd=14.8u ; same W/L as XMP at half the drain load
+* The copier is diode-connected from ph1 to the end of php, so pd never floats and its
+* cascode gate line stays quiet; only the php part of that interval copies I_SAR*.
+XSPG gp cgn pd VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XDPG gp cg gp VDDA sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; half-size dummy
+XCG1 cgn ph1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; cgn = NOR(ph1, phs, php)
+XCG2 cgn phs VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XCG3 cgn php VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XCG4 cgn ph1 cg1 VDDA sg13_hv_pmos w=0.9u l=0.45u as=0.36p ad=0.36p ps=2.6u pd=2.6u
+XCG5 cg1 phs cg2 VDDA sg13_hv_pmos w=0.9u l=0.45u as=0.36p ad=0.36p ps=2.6u pd=2.6u
+XCG6 cg2 php VDDA VDDA sg13_hv_pmos w=0.9u l=0.45u as=0.36p ad=0.36p ps=2.6u pd=2.6u
+XCG7 cg cgn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XCG8 cg cgn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XCP gp VDDA cap_cmim w=13.7u l=13.7u ; 280 fF, settles in php with gm near 55 uS
+
+* FINE COPIER
+* Diode-connected beside the coarse copier in php and alone in phf, so it takes up the
+* coarse copier's switch error from its own level.
+XMF fi gf VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMFC pd vpc fi VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XSFG gf pfr pd VDDA sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XDFG gf pfd gf VDDA sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u ; half-size dummy
+XCF gf VDDA cap_cmim w=8u l=8u ; 100 fF
+XFO1 pfn php VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; pfn = NOR(php, phf)
+XFO2 pfn phf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XFO3 pfn php fo1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XFO4 fo1 phf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XFO5 pf pfn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XFO6 pf pfn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+* The fine switch and its dummy swing down only to vswp, three PMOS diodes below VDDA,
+* which cuts their channel charge about threefold.
+XFR1 pfr pf vswp VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XFR2 pfr pf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XFR3 pfd pfn vswp VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XFR4 pfd pfn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XNV vswp vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=2
+XV1 v1 v1 VDDA VDDA sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XV2 v2 v2 v1 VDDA sg13_hv_pmos w=1u l=5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XV3 vswp vswp v2 VDDA sg13_hv_pmos w=1u l=5u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XKV vswp VSS cap_cmim w=18u l=18u ; 0.5 pF
 
 * HOLDER
-* tracks 3 LSB + I_X* - I_SAR* at sx in ph2; in ph2n the same cell drives ires
-XHL1 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; eight units clamp I_RES near +5 LSB
-XHL2 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHL3 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHL4 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHL5 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHL6 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHL7 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XHL8 hs vbl VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMH hi gh hs VDDA sg13_hv_pmos w=2u l=2u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; gm about 4 uS at 3 LSB, tracks with tau near 50 ns
-XMHC h vpc hi VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMB1 bi vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; 3 LSB bias, same device in both phases
-XMB2 bi vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMB3 bi vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMBC h vnc bi VSS sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XSHG gh ph2n h VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; transmission gate, so gh recovers from either rail
-XSHGN gh ph2 h VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XDHG gh ph2 gh VDDA sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; half-size dummies
-XDHGN gh ph2n gh VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XSHX h qbn sx VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSHR h qb ires VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XCH gh VDDA cap_cmim w=4.45u l=4.45u ; 30 fF, slews back from a rail within 3.9 cycles
+* tracks 6 LSB + I_X* - I_SAR* at sx in ph2 and drives ires through RES
+XHL hs vbl VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u m=20 ; clamps I_RES near +14 LSB, far enough that it hardly degenerates XMH
+XMH hi gh hs VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; gm about 8 uS at 6 LSB
+XMHC h vph hi VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMB bi vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=6 ; 6 LSB bias, same device in both phases
+XMBC bd vnc bi VSS sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XSHG gh ph2n h VDDA sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XDHG gh ph2 gh VDDA sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u ; half-size dummy
+XCH gh VDDA cap_cmim w=11.5u l=11.5u ; 200 fF
+* Latch H puts h on sx from the precharge tick until RES begins, and on the hold
+* cascode from then on, a tick before the samplers pull sx down. The holder's bias
+* moves with it, so the hold cascode carries the holder's whole current and h stays
+* at its tracking level whatever the residue.
+XSHX h qhb sx VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSHR h qh hc VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XHC hc vhc ires VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; holds h at its tracking level while it drives ires
+XSBX bd qhb h VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSBR bd qh ires VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+* hrn = NAND(pha, ph2n) is low through RES. The latch is set-dominant, and its set
+* input prs follows pren through two slow inverters, so at the rise of ph2 the reset
+* is released several ns before the set.
+XLH1 hrn pha VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH2 hrn ph2n VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH3 hrn pha lh1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH4 lh1 ph2n VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLD1 prd pren VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLD2 prd pren VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLD3 prs prd VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLD4 prs prd VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLH5 hk qh VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; hk = NAND(qh, hrn)
+XLH6 hk hrn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH7 hk qh lh2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH8 lh2 hrn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH9 qh hk VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qh = NAND(hk, prs), set-dominant
+XLH10 qh prs VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH11 qh hk lh3 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH12 lh3 prs VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH13 qhb qh VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLH14 qhb qh VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 
 * TRACKING OUTPUT
 * copy of the holder that feeds ires while the holder itself tracks; grounded in ph2n
-XOL1 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL2 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL3 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL4 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL5 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL6 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL7 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOL8 os vbp VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMO oi gh os VDDA sg13_hv_pmos w=2u l=2u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMOC o vpc oi VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XOB1 obi vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOB2 obi vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOB3 obi vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XOBC o vnc obi VSS sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XOL os vbl VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u m=20
+XMO oi gh os VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMOC o vmo oi VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; own gate line: o is grounded in ph2n and kicks it
+XOB o vbo VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=6
 XSOR o ph2n ires VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSOG o ph2n VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 
-* DRAIN STEERING LATCHES
+* DRAIN STEERING
 * A drain must stay put until its gate switch is open, or the gate follows it.
-* Latch A holds pd on ssar from php up to ph2 (reset by ph1 or ph2); latch B holds
-* pd and h on sx from ph2 up to the next ph1, so every drain leaves a tick late.
+* Latch A holds pd on ssar from php up to ph2 (reset by ph1 or ph2). pd joins sx at ph2
+* and leaves it with h when RES begins, so sx and ssar both start sampling from near
+* VSS and the two samplers settle alike.
 XLA1 qa1 ph1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qa = NOR(ph1, ph2, qan)
 XLA2 qa2 ph2 qa1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLA3 qa qan qa2 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
@@ -200,14 +210,29 @@ XLA7 qan1 php VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2
 XLA8 qan qa qan1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLA9 qan php VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XLA10 qan qa VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLB1 qb1 ph1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qb = NOR(ph1, qbn)
-XLB2 qb qbn qb1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLB3 qb ph1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLB4 qb qbn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLB5 qbn1 ph2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qbn = NOR(ph2, qb)
-XLB6 qbn qb qbn1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLB7 qbn ph2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLB8 qbn qb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLB1 pxn qh VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; pxn = NAND(qh, qan): pd on sx from ph2 to RES
+XLB2 pxn qan VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLB3 pxn qh lb1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLB4 lb1 qan VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSPS pd qan ssar VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSPX pd pxn sx VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+
+* PRECHARGE OF SX
+* Latch F is set by phf and cleared by ph2; in the tick between phf and ph2 sx, and h
+* with it, are pulled to vpre, so the holder's gate meets a drain at its own level.
+XLF1 qf1 ph2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qf = NOR(ph2, qfn)
+XLF2 qf qfn qf1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLF3 qf ph2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLF4 qf qfn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLF5 qfn1 phf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qfn = NOR(phf, qf)
+XLF6 qfn qf qfn1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLF7 qfn phf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLF8 qfn qf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XPG1 pren qf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; pren = NAND(qf, phfn)
+XPG2 pren phfn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XPG3 pren qf pg VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XPG4 pg phfn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSPR sx pren vpre VDDA sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; lifts sx by about 2 V within the tick
 
 * WIRE LOADS
 Cw1 pd VSS 5f ; wire load estimate
@@ -217,4 +242,6 @@ Cw4 gp VSS 2f ; wire load estimate
 Cw5 gh VSS 2f ; wire load estimate
 Cw6 gx VSS 2f ; wire load estimate
 Cw7 gs VSS 2f ; wire load estimate
+Cw8 gf VSS 2f ; wire load estimate
+Cw9 vpre VSS 5f ; wire load estimate
 .ends

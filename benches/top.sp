@@ -7,7 +7,9 @@ Veetad whole circuit: conversions at the corner temperature
 * Codes need currents to about 1 nA in 2 uA, so reltol 1e-3 serves here and halves the run time.
 * The switched-current hold nodes float at the operating point while every phase is low.
 * 1 Tohm from each node to ground gives them a path; it leaks about 1 pA a node.
-.option reltol=1e-3 rshunt=1e12
+* With the default sparse solver one Newton step failed for good at 2.78 us at 27 C (timestep
+* too small, reported in Q1); KLU passed it in about the same run time.
+.option reltol=1e-3 rshunt=1e12 klu
 
 .param tw4=1 tw3=0 tw2=0 tw1=0 tw0=0
 

@@ -32,11 +32,21 @@ repository.
   The top bench sets `rshunt = 1e12` and an initial state for the output latch.
   The comparator bench, once it held the whole vt_core, failed in the same way and has the same
   setting.
-- **Open: the shaper bench's operating point at slow converges only through ngspice's transient
-  fallback** (signoff notes it). Its bias lines then start from a transient, and some earlier
-  versions of the shaper lost their bias from conversion 2 on. `.nodeset` hints made it worse.
+- **The shaper bench's operating point at slow converged only through ngspice's transient
+  fallback**, and some versions of the shaper then lost their bias from conversion 2 on. The bench
+  now sets `rshunt = 1e14` (10 fA at 1 V, so the floating hold nodes have a path) and starts the
+  hold nodes and latches from `.ic` values; gmin stepping then finds the operating point at tt,
+  slow and fast and in every mismatch sample, and no log shows the fallback.
+- **Hold voltages moved with the solver's settings.** In our own runs of the shaper the residue
+  moved with `reltol` and with the maximum step at `reltol = 1e-4`, while `chgtol` made no
+  difference. The shaper and holder benches use `reltol = 2e-5`, where the residue had stopped
+  moving in those runs, and KLU, which halves their run time.
+- **The top bench stopped at 2.78 us at 27 C** with "timestep too small" reported in Q1 of
+  vt_bgcore, although every node of vt_bgcore was still. One Newton step failed for good on a
+  digital edge with the default sparse solver; with KLU (`.option klu`) the run passes that
+  point and takes about the same time (600 CPU-s at tt).
 
-- **Open: the codes at 27 C run 8, 8, 5 rather than mostly 7.** Their mean is right (7.06
+- **The codes at 27 C ran 8, 8, 5 rather than mostly 7 (review finding F1).** Their mean is right (7.06
   against 7.00), but the residue swings between -1.4 and +0.7 LSB. A private copy of the top
   bench at tt, with ammeters on ires, iptat, iref and the DAC output, traced it to the start of
   each holder tracking phase. When ph2 rises, the holder's gate is joined to its drain, which
@@ -46,8 +56,8 @@ repository.
   decision at tick 8 of cycle 1 sees I_RES 1.3 to 2.5 LSB high. A parking load for the tracking
   copy (so that its sink stays saturated in the hold phase) was tried and changed nothing in the
   codes, and it raised the tt residue error from 0.051 to 0.061 LSB, so it was taken out. The
-  fix is in the holder's switching order: its drain must reach the diode level before the gate
-  switch closes, or it must stay there while it holds.
+  fix is in the holder's switching order (see vt_shaper below): its drain is precharged to its
+  own tracking level before the gate switch closes, and it stays there while it holds.
 
 ## vt_bgcore
 
@@ -114,6 +124,39 @@ repository.
   the candidates.
 - **Sampler common-mode injection** (about 1.2 LSB in each sampler) cancels between the two,
   except for a gain error of about 3% of the residue.
+
+- **A second, fine copy step took up the copier's charge (review finding F2).** A fine PMOS
+  copier (2u/1u with 100 fF) is diode-connected beside the coarse copier (14u/1u with 280 fF) in
+  php and alone in phf, so it takes up the coarse copier's switch charge from its own level, and
+  its own switch (0.3u with a 0.15u dummy, swinging down only to vswp) is four times smaller. To
+  make room, RES has 17 ticks and cycle 4 has 15, so a conversion stays 80 ticks: ph1 ticks 1 to
+  5, php 7 to 9, phf 10 to 14, ph2 from 16. Shaper bench, schematic, `signoff sim` at each corner:
+  0.017, 0.022 and 0.020 LSB at tt, slow and fast.
+- **The fine copier drifted from conversion to conversion** while only phf made it a diode: its
+  gate carried its own error forward. It is now a diode in php as well, in parallel with the
+  coarse copier, so each conversion starts it from the coarse level.
+- **The holder's tracking start (review finding F1)** is fixed at its cause. In the tick between
+  phf and ph2, latch F pulls sx, and h with it, to vpre, a replica of the holder's diode at its
+  bias current. Latch H keeps h on sx from that tick until RES begins, then moves h and the
+  holder's bias device together onto the hold cascode XHC, whose gate sits two memory-cell diodes
+  below VDDA, so h stays at its tracking level whatever the residue.
+- **Latch H sometimes ended reset.** vt_lsup's output rises before its complement falls, so at
+  the rise of ph2 the latch saw its set (pren) and its reset (ph2n) together. It is now
+  set-dominant, and its set input follows pren through two slow inverters, so the reset is
+  released first.
+- **The memory devices went into triode** with vpc near VDDA - 1.7 V once the holder ran at
+  6 LSB. vpc now sits about 1.3 times a memory cell's VSG below VDDA, and the holder's cascodes
+  have their own line (vph), because the copier's drain swings on vpc.
+- **The sampler offset sources drifted.** The 8 LSB sources into each sampler node ran in weak
+  inversion and their current moved between conversions. They are gone: drain steering now starts
+  both samplers from near VSS, so they settle alike without them. The copier keeps its 18 LSB.
+- **The holder's limiter slowed its tracking.** In strong inversion it degenerated the holder.
+  Its units (20 of 4u/2u on the line vbl) now run in weak inversion and clamp I_RES near +14 LSB.
+- **A bench biased the residue by +0.012 LSB.** Its dump for the holder's output let the drain of
+  the holder's bias device collapse, which kicked vbn. The holder bench dumps into two NMOS diodes
+  and I_REF, and the tracking output's sink has its own line (vbo).
+- **A residue gain error remains**: about -0.008 LSB for each LSB of residue at tt and -0.012 at
+  slow, from a long steady-state run of our own. Over the +-2 LSB range it stays inside the row.
 
 ## vt_dac
 

@@ -1,4 +1,4 @@
-holder: vt_core's reset conversion from a rail and residues at both ends of the linear range
+holder: vt_core's reset conversions from a rail and residues at both ends of the linear range
 
 * 1e14 ohm from every node to ground (10 fA at 1 V) lets the operating point converge
 * at every corner; the hold nodes are floating by design. Hold voltages must be right to
@@ -69,15 +69,15 @@ Cw2 isn 0 20f ; wire load estimate
 
 * PHASES
 * Logic-level PWL through kit buffers into vt_lsup, 80-tick conversions as vt_seq makes them
-* (RES 17 ticks, cycles 1 to 3 of 16, cycle 4 of 15). Conversion 0 is a reset conversion.
+* (RES 17 ticks, cycles 1 to 3 of 16, cycle 4 of 15). Conversions 0 and 1 are reset conversions.
 .param tr=1n
-Vpha pad 0 pwl(0 {vlogic} {25*tk} {vlogic} {25*tk+tr} 0 {33*tk} 0 {33*tk+tr} {vlogic} {41*tk} {vlogic} {41*tk+tr} 0 {49*tk} 0 {49*tk+tr} {vlogic} {57*tk} {vlogic} {57*tk+tr} 0 {65*tk} 0 {65*tk+tr} {vlogic} {72*tk} {vlogic} {72*tk+tr} 0 {80*tk} 0 {80*tk+tr} {vlogic} {105*tk} {vlogic} {105*tk+tr} 0 {113*tk} 0 {113*tk+tr} {vlogic} {121*tk} {vlogic} {121*tk+tr} 0 {129*tk} 0 {129*tk+tr} {vlogic} {137*tk} {vlogic} {137*tk+tr} 0 {145*tk} 0 {145*tk+tr} {vlogic} {152*tk} {vlogic} {152*tk+tr} 0 {160*tk} 0 {160*tk+tr} {vlogic} {185*tk} {vlogic} {185*tk+tr} 0 {193*tk} 0 {193*tk+tr} {vlogic} {201*tk} {vlogic} {201*tk+tr} 0 {209*tk} 0 {209*tk+tr} {vlogic} {217*tk} {vlogic} {217*tk+tr} 0 {225*tk} 0 {225*tk+tr} {vlogic} {232*tk} {vlogic} {232*tk+tr} 0 {240*tk} 0 {240*tk+tr} {vlogic} {265*tk} {vlogic} {265*tk+tr} 0 {273*tk} 0 {273*tk+tr} {vlogic} {281*tk} {vlogic} {281*tk+tr} 0 {289*tk} 0 {289*tk+tr} {vlogic} {297*tk} {vlogic} {297*tk+tr} 0 {305*tk} 0 {305*tk+tr} {vlogic} {312*tk} {vlogic} {312*tk+tr} 0 {320*tk} 0 {320*tk+tr} {vlogic} {330*tk} {vlogic}) td={tk}
-Vphb pbd 0 pwl(0 0 {29*tk} 0 {29*tk+tr} {vlogic} {31*tk} {vlogic} {31*tk+tr} 0 {45*tk} 0 {45*tk+tr} {vlogic} {47*tk} {vlogic} {47*tk+tr} 0 {61*tk} 0 {61*tk+tr} {vlogic} {63*tk} {vlogic} {63*tk+tr} 0 {76*tk} 0 {76*tk+tr} {vlogic} {78*tk} {vlogic} {78*tk+tr} 0 {109*tk} 0 {109*tk+tr} {vlogic} {111*tk} {vlogic} {111*tk+tr} 0 {125*tk} 0 {125*tk+tr} {vlogic} {127*tk} {vlogic} {127*tk+tr} 0 {141*tk} 0 {141*tk+tr} {vlogic} {143*tk} {vlogic} {143*tk+tr} 0 {156*tk} 0 {156*tk+tr} {vlogic} {158*tk} {vlogic} {158*tk+tr} 0 {189*tk} 0 {189*tk+tr} {vlogic} {191*tk} {vlogic} {191*tk+tr} 0 {205*tk} 0 {205*tk+tr} {vlogic} {207*tk} {vlogic} {207*tk+tr} 0 {221*tk} 0 {221*tk+tr} {vlogic} {223*tk} {vlogic} {223*tk+tr} 0 {236*tk} 0 {236*tk+tr} {vlogic} {238*tk} {vlogic} {238*tk+tr} 0 {269*tk} 0 {269*tk+tr} {vlogic} {271*tk} {vlogic} {271*tk+tr} 0 {285*tk} 0 {285*tk+tr} {vlogic} {287*tk} {vlogic} {287*tk+tr} 0 {301*tk} 0 {301*tk+tr} {vlogic} {303*tk} {vlogic} {303*tk+tr} 0 {316*tk} 0 {316*tk+tr} {vlogic} {318*tk} {vlogic} {318*tk+tr} 0 {330*tk} 0) td={tk}
-Vphs psd 0 pwl(0 0 {81*tk} 0 {81*tk+tr} {vlogic} {87*tk} {vlogic} {87*tk+tr} 0 {161*tk} 0 {161*tk+tr} {vlogic} {167*tk} {vlogic} {167*tk+tr} 0 {241*tk} 0 {241*tk+tr} {vlogic} {247*tk} {vlogic} {247*tk+tr} 0 {321*tk} 0 {321*tk+tr} {vlogic} {327*tk} {vlogic} {327*tk+tr} 0 {330*tk} 0) td={tk}
-Vph1 p1d 0 pwl(0 0 {1*tk} 0 {1*tk+tr} {vlogic} {6*tk} {vlogic} {6*tk+tr} 0 {81*tk} 0 {81*tk+tr} {vlogic} {86*tk} {vlogic} {86*tk+tr} 0 {161*tk} 0 {161*tk+tr} {vlogic} {166*tk} {vlogic} {166*tk+tr} 0 {241*tk} 0 {241*tk+tr} {vlogic} {246*tk} {vlogic} {246*tk+tr} 0 {321*tk} 0 {321*tk+tr} {vlogic} {326*tk} {vlogic} {326*tk+tr} 0 {330*tk} 0) td={tk}
-Vphp ppd 0 pwl(0 0 {7*tk} 0 {7*tk+tr} {vlogic} {10*tk} {vlogic} {10*tk+tr} 0 {87*tk} 0 {87*tk+tr} {vlogic} {90*tk} {vlogic} {90*tk+tr} 0 {167*tk} 0 {167*tk+tr} {vlogic} {170*tk} {vlogic} {170*tk+tr} 0 {247*tk} 0 {247*tk+tr} {vlogic} {250*tk} {vlogic} {250*tk+tr} 0 {327*tk} 0 {327*tk+tr} {vlogic} {330*tk} {vlogic}) td={tk}
-Vphf pfd 0 pwl(0 0 {10*tk} 0 {10*tk+tr} {vlogic} {15*tk} {vlogic} {15*tk+tr} 0 {90*tk} 0 {90*tk+tr} {vlogic} {95*tk} {vlogic} {95*tk+tr} 0 {170*tk} 0 {170*tk+tr} {vlogic} {175*tk} {vlogic} {175*tk+tr} 0 {250*tk} 0 {250*tk+tr} {vlogic} {255*tk} {vlogic} {255*tk+tr} 0 {330*tk} 0) td={tk}
-Vph2 p2d 0 pwl(0 0 {16*tk} 0 {16*tk+tr} {vlogic} {79*tk} {vlogic} {79*tk+tr} 0 {96*tk} 0 {96*tk+tr} {vlogic} {159*tk} {vlogic} {159*tk+tr} 0 {176*tk} 0 {176*tk+tr} {vlogic} {239*tk} {vlogic} {239*tk+tr} 0 {256*tk} 0 {256*tk+tr} {vlogic} {319*tk} {vlogic} {319*tk+tr} 0 {330*tk} 0) td={tk}
+Vpha pad 0 pwl(0 {vlogic} {25*tk} {vlogic} {25*tk+tr} 0 {33*tk} 0 {33*tk+tr} {vlogic} {41*tk} {vlogic} {41*tk+tr} 0 {49*tk} 0 {49*tk+tr} {vlogic} {57*tk} {vlogic} {57*tk+tr} 0 {65*tk} 0 {65*tk+tr} {vlogic} {72*tk} {vlogic} {72*tk+tr} 0 {80*tk} 0 {80*tk+tr} {vlogic} {105*tk} {vlogic} {105*tk+tr} 0 {113*tk} 0 {113*tk+tr} {vlogic} {121*tk} {vlogic} {121*tk+tr} 0 {129*tk} 0 {129*tk+tr} {vlogic} {137*tk} {vlogic} {137*tk+tr} 0 {145*tk} 0 {145*tk+tr} {vlogic} {152*tk} {vlogic} {152*tk+tr} 0 {160*tk} 0 {160*tk+tr} {vlogic} {185*tk} {vlogic} {185*tk+tr} 0 {193*tk} 0 {193*tk+tr} {vlogic} {201*tk} {vlogic} {201*tk+tr} 0 {209*tk} 0 {209*tk+tr} {vlogic} {217*tk} {vlogic} {217*tk+tr} 0 {225*tk} 0 {225*tk+tr} {vlogic} {232*tk} {vlogic} {232*tk+tr} 0 {240*tk} 0 {240*tk+tr} {vlogic} {265*tk} {vlogic} {265*tk+tr} 0 {273*tk} 0 {273*tk+tr} {vlogic} {281*tk} {vlogic} {281*tk+tr} 0 {289*tk} 0 {289*tk+tr} {vlogic} {297*tk} {vlogic} {297*tk+tr} 0 {305*tk} 0 {305*tk+tr} {vlogic} {312*tk} {vlogic} {312*tk+tr} 0 {320*tk} 0 {320*tk+tr} {vlogic} {345*tk} {vlogic} {345*tk+tr} 0 {353*tk} 0 {353*tk+tr} {vlogic} {361*tk} {vlogic} {361*tk+tr} 0 {369*tk} 0 {369*tk+tr} {vlogic} {377*tk} {vlogic} {377*tk+tr} 0 {385*tk} 0 {385*tk+tr} {vlogic} {392*tk} {vlogic} {392*tk+tr} 0 {400*tk} 0 {400*tk+tr} {vlogic} {410*tk} {vlogic}) td={tk}
+Vphb pbd 0 pwl(0 0 {29*tk} 0 {29*tk+tr} {vlogic} {31*tk} {vlogic} {31*tk+tr} 0 {45*tk} 0 {45*tk+tr} {vlogic} {47*tk} {vlogic} {47*tk+tr} 0 {61*tk} 0 {61*tk+tr} {vlogic} {63*tk} {vlogic} {63*tk+tr} 0 {76*tk} 0 {76*tk+tr} {vlogic} {78*tk} {vlogic} {78*tk+tr} 0 {109*tk} 0 {109*tk+tr} {vlogic} {111*tk} {vlogic} {111*tk+tr} 0 {125*tk} 0 {125*tk+tr} {vlogic} {127*tk} {vlogic} {127*tk+tr} 0 {141*tk} 0 {141*tk+tr} {vlogic} {143*tk} {vlogic} {143*tk+tr} 0 {156*tk} 0 {156*tk+tr} {vlogic} {158*tk} {vlogic} {158*tk+tr} 0 {189*tk} 0 {189*tk+tr} {vlogic} {191*tk} {vlogic} {191*tk+tr} 0 {205*tk} 0 {205*tk+tr} {vlogic} {207*tk} {vlogic} {207*tk+tr} 0 {221*tk} 0 {221*tk+tr} {vlogic} {223*tk} {vlogic} {223*tk+tr} 0 {236*tk} 0 {236*tk+tr} {vlogic} {238*tk} {vlogic} {238*tk+tr} 0 {269*tk} 0 {269*tk+tr} {vlogic} {271*tk} {vlogic} {271*tk+tr} 0 {285*tk} 0 {285*tk+tr} {vlogic} {287*tk} {vlogic} {287*tk+tr} 0 {301*tk} 0 {301*tk+tr} {vlogic} {303*tk} {vlogic} {303*tk+tr} 0 {316*tk} 0 {316*tk+tr} {vlogic} {318*tk} {vlogic} {318*tk+tr} 0 {349*tk} 0 {349*tk+tr} {vlogic} {351*tk} {vlogic} {351*tk+tr} 0 {365*tk} 0 {365*tk+tr} {vlogic} {367*tk} {vlogic} {367*tk+tr} 0 {381*tk} 0 {381*tk+tr} {vlogic} {383*tk} {vlogic} {383*tk+tr} 0 {396*tk} 0 {396*tk+tr} {vlogic} {398*tk} {vlogic} {398*tk+tr} 0 {410*tk} 0) td={tk}
+Vphs psd 0 pwl(0 0 {161*tk} 0 {161*tk+tr} {vlogic} {167*tk} {vlogic} {167*tk+tr} 0 {241*tk} 0 {241*tk+tr} {vlogic} {247*tk} {vlogic} {247*tk+tr} 0 {321*tk} 0 {321*tk+tr} {vlogic} {327*tk} {vlogic} {327*tk+tr} 0 {401*tk} 0 {401*tk+tr} {vlogic} {407*tk} {vlogic} {407*tk+tr} 0 {410*tk} 0) td={tk}
+Vph1 p1d 0 pwl(0 0 {1*tk} 0 {1*tk+tr} {vlogic} {6*tk} {vlogic} {6*tk+tr} 0 {81*tk} 0 {81*tk+tr} {vlogic} {86*tk} {vlogic} {86*tk+tr} 0 {161*tk} 0 {161*tk+tr} {vlogic} {166*tk} {vlogic} {166*tk+tr} 0 {241*tk} 0 {241*tk+tr} {vlogic} {246*tk} {vlogic} {246*tk+tr} 0 {321*tk} 0 {321*tk+tr} {vlogic} {326*tk} {vlogic} {326*tk+tr} 0 {401*tk} 0 {401*tk+tr} {vlogic} {406*tk} {vlogic} {406*tk+tr} 0 {410*tk} 0) td={tk}
+Vphp ppd 0 pwl(0 0 {7*tk} 0 {7*tk+tr} {vlogic} {10*tk} {vlogic} {10*tk+tr} 0 {87*tk} 0 {87*tk+tr} {vlogic} {90*tk} {vlogic} {90*tk+tr} 0 {167*tk} 0 {167*tk+tr} {vlogic} {170*tk} {vlogic} {170*tk+tr} 0 {247*tk} 0 {247*tk+tr} {vlogic} {250*tk} {vlogic} {250*tk+tr} 0 {327*tk} 0 {327*tk+tr} {vlogic} {330*tk} {vlogic} {330*tk+tr} 0 {407*tk} 0 {407*tk+tr} {vlogic} {410*tk} {vlogic}) td={tk}
+Vphf pfd 0 pwl(0 0 {10*tk} 0 {10*tk+tr} {vlogic} {15*tk} {vlogic} {15*tk+tr} 0 {90*tk} 0 {90*tk+tr} {vlogic} {95*tk} {vlogic} {95*tk+tr} 0 {170*tk} 0 {170*tk+tr} {vlogic} {175*tk} {vlogic} {175*tk+tr} 0 {250*tk} 0 {250*tk+tr} {vlogic} {255*tk} {vlogic} {255*tk+tr} 0 {330*tk} 0 {330*tk+tr} {vlogic} {335*tk} {vlogic} {335*tk+tr} 0 {410*tk} 0) td={tk}
+Vph2 p2d 0 pwl(0 0 {16*tk} 0 {16*tk+tr} {vlogic} {79*tk} {vlogic} {79*tk+tr} 0 {96*tk} 0 {96*tk+tr} {vlogic} {159*tk} {vlogic} {159*tk+tr} 0 {176*tk} 0 {176*tk+tr} {vlogic} {239*tk} {vlogic} {239*tk+tr} 0 {256*tk} 0 {256*tk+tr} {vlogic} {319*tk} {vlogic} {319*tk+tr} 0 {336*tk} 0 {336*tk+tr} {vlogic} {399*tk} {vlogic} {399*tk+tr} 0 {410*tk} 0) td={tk}
 Xba pal pad vlog 0 sg13g2_buf_2
 Xbb pbl pbd vlog 0 sg13g2_buf_2
 Xbs psl psd vlog 0 sg13g2_buf_2
@@ -94,10 +94,10 @@ Xuf vlog vdda 0 pfl phf phfn vt_lsup
 Xu2 vlog vdda 0 p2l ph2 ph2n vt_lsup
 
 * TEST SEQUENCE
-* Conversion 1 has I_X about 1.9 LSB above I_SAR, conversion 2 one LSB more, so its residue
-* passes +2.5 LSB; conversion 3 has I_SAR 4.5 LSB above I_X, so its residue passes -1.5 LSB.
-* Conversion 4 keeps only the 4 LSB step, which sets the bench's LSB. All at code 0.
-.param s1={tk+65*tk} s2={tk+145*tk} s3={tk+225*tk}
+* Conversion 2 has I_X about 1.9 LSB above I_SAR, conversion 3 one LSB more, so its residue
+* passes +2.5 LSB; conversion 4 has I_SAR 4.5 LSB above I_X, so its residue passes -1.5 LSB.
+* Conversion 5 keeps only the 4 LSB step, which sets the bench's LSB. All at code 0.
+.param s1={tk+145*tk} s2={tk+225*tk} s3={tk+305*tk}
 Va1 a1d 0 pwl(0 0 {s1} 0 {s1+tr} {vdd} {s3} {vdd} {s3+tr} 0)
 Va1n a1nd 0 pwl(0 {vdd} {s1} {vdd} {s1+tr} 0 {s3} 0 {s3+tr} {vdd})
 Vah ahd 0 pwl(0 0 {s1} 0 {s1+tr} {vdd} {s2} {vdd} {s2+tr} 0)
@@ -116,24 +116,25 @@ XR21 bhd bh 0 rppd w=1u l=7u
 XR22 bhnd bhn 0 rppd w=1u l=7u
 
 * INITIAL STATE
-* The holder starts at the VSS rail, where it sources the limiter's whole current; the
-* other hold nodes and the latches float at the operating point.
-.ic v(xdut.xshaper.gh)=0 v(xdut.xshaper.gx)=0.9 v(xdut.xshaper.gs)=0.9
-+ v(xdut.xshaper.gp)={vdd-1} v(xdut.xshaper.gf)={vdd-0.75} v(xdut.xshaper.hc)={vdd-0.8}
+* Power-up: the holder, the samplers and the copiers start with their gates at the VSS
+* rail, so the holder sources the limiter's whole current and both copiers are fully on.
+* The latches float at the operating point.
+.ic v(xdut.xshaper.gh)=0 v(xdut.xshaper.gx)=0 v(xdut.xshaper.gs)=0
++ v(xdut.xshaper.gp)=0 v(xdut.xshaper.gf)=0 v(xdut.xshaper.hc)={vdd-0.8}
 + v(xdut.xshaper.qf)=0 v(xdut.xshaper.qfn)={vdd} v(xdut.xshaper.qa)=0 v(xdut.xshaper.qan)={vdd}
 + v(xdut.xshaper.qh)={vdd} v(xdut.xshaper.qhb)=0 v(q)=0 v(qn)={vdd}
 
 .control
 save i(vix) i(visar) i(vires)
-tran 2n 5.16u
+tran 2n 6.41u
 
-* CONVERSIONS 0 TO 4
+* CONVERSIONS 0 TO 5
 let ok = 1
-let mx = vector(5)
-let ms = vector(5)
-let mr = vector(5)
+let mx = vector(6)
+let ms = vector(6)
+let mr = vector(6)
 let n = 0
-dowhile n lt 5
+dowhile n lt 6
   let t1 = 15.625n * (1 + 80 * n + 4.8)
   let t2 = 15.625n * (1 + 80 * n + 5.95)
   let ax = -1
@@ -150,24 +151,24 @@ dowhile n lt 5
   let mr[n] = ar
   let n = n + 1
 end
-let lsb = (ms[4] - ms[2]) / 4
+let lsb = (ms[5] - ms[3]) / 4
 if (lsb lt 20n) | (lsb gt 200n)
   let ok = 0
 end
 
 * The ends must be reached, or the range figure would judge a narrower range.
 if ok eq 1
-  if ((mx[2] - ms[2]) / lsb lt 2.5) | ((mx[3] - ms[3]) / lsb gt -1.5)
+  if ((mx[3] - ms[3]) / lsb lt 2.5) | ((mx[4] - ms[4]) / lsb gt -1.5)
     let ok = 0
   end
 end
 if ok eq 1
   let lsb_na = 1e9 * lsb
-  let reset_lsb = abs(mr[1]) / lsb
-  let res_hi_lsb = (mx[2] - ms[2]) / lsb
-  let res_lo_lsb = (mx[3] - ms[3]) / lsb
-  let err_hi_lsb = abs(mr[3] - (mx[2] - ms[2])) / lsb
-  let err_lo_lsb = abs(mr[4] - (mx[3] - ms[3])) / lsb
+  let reset_lsb = abs(mr[2]) / lsb
+  let res_hi_lsb = (mx[3] - ms[3]) / lsb
+  let res_lo_lsb = (mx[4] - ms[4]) / lsb
+  let err_hi_lsb = abs(mr[4] - (mx[3] - ms[3])) / lsb
+  let err_lo_lsb = abs(mr[5] - (mx[4] - ms[4])) / lsb
   let range_err_lsb = max(err_hi_lsb, err_lo_lsb)
   echo "lsb_na = $&lsb_na"
   echo "reset_lsb = $&reset_lsb"

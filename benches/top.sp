@@ -68,7 +68,7 @@ Xbt1 t1_b t1_r vddl 0 sg13g2_buf_2
 Xbt0 t0_b t0_r vddl 0 sg13g2_buf_2
 
 * MACRO
-* Latches and hold nodes start in a defined state; conversion 1 is a reset conversion.
+* Latches and hold nodes start in a defined state; conversions 1 and 2 are reset conversions.
 .ic v(xdut.q)=0 v(xdut.qn)={vdd}
 Xdut vdda vddl 0 pha_b phb_b phs_b ph1_b php_b phf_b ph2_b d3_b d2_b d1_b d0_b
 + t4_b t3_b t2_b t1_b t0_b cmp veetad
@@ -78,18 +78,18 @@ Cwcmp cmp 0 5f
 .control
 save vdda vddl i(Vdda) xdut.pha_h xdut.phb_h ph1_b c3_a c2_a c1_a c0_a xdut.xbg.c1 xdut.xbg.c2 xdut.xbg.e2 xdut.xbg.c3
 + xdut.xbg.gbase
-tran 2n 24.2u
+tran 2n 25.45u
 
 let vl = v(vddl)[0] / 2
 let vh = v(vdda)[0] / 2
 let kept = 16
-let first = 4
+let first = 5
 let k = 1
 let bad = 0
 
 * CODES
-* The code of a conversion is read at its RES cycle's ph1 falling edge. Conversion 1 is
-* the reset conversion and 2 to 3 settle. Figures are made from these raw lines by
+* The code of a conversion is read at its RES cycle's ph1 falling edge. Conversions 1 and 2
+* are reset conversions and 3 to 4 settle. Figures are made from these raw lines by
 * benches/figures.tcl, which fails on a missing one.
 while k lt first + kept
   let tk = -1

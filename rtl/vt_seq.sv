@@ -3,7 +3,7 @@
 module vt_seq (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       restart,       // trim change: next conversion is a reset conversion
+  input  logic       restart,       // trim change: the next two conversions are reset conversions
   output logic [2:0] cycle,         // 0-3 decide bits 3..0, 4 is RES
   output logic [4:0] tick,
   output logic       take,          // the SAR register takes the decision on this tick
@@ -22,6 +22,8 @@ module vt_seq (
 
   logic [2:0] cycle_next;
   logic [4:0] tick_next;
+  logic [1:0] resets;            // reset conversions still to run
+  logic [1:0] resets_next;
   logic       quiet_next;
 
   // CYCLE LENGTHS
@@ -40,24 +42,28 @@ module vt_seq (
   assign tick_next  = last ? 5'd0 : tick + 5'd1;
   assign cycle_next = !last ? cycle : (cycle == RES) ? 3'd0 : cycle + 3'd1;
 
-  // QUIET CONVERSION
-  // Set by reset or a trim change, cleared at the end of the conversion that it covers.
+  // RESET CONVERSIONS
+  // Two follow reset or a trim change. From the rails one RES is too short for the
+  // samplers, whose gates must charge from VSS, so the second one sets the holder's level.
   always_comb begin
-    quiet_next = quiet;
-    if (last && cycle == RES) quiet_next = 1'b0;
-    if (restart) quiet_next = 1'b1;
+    resets_next = resets;
+    if (last && cycle == RES && resets != 2'd0) resets_next = resets - 2'd1;
+    if (restart) resets_next = 2'd2;
   end
+
+  assign quiet      = (resets != 2'd0);
+  assign quiet_next = (resets_next != 2'd0);
 
   // COUNTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tick  <= 5'd0;
-      cycle <= 3'd0;
-      quiet <= 1'b1;
+      tick   <= 5'd0;
+      cycle  <= 3'd0;
+      resets <= 2'd2;
     end else begin
-      tick  <= tick_next;
-      cycle <= cycle_next;
-      quiet <= quiet_next;
+      tick   <= tick_next;
+      cycle  <= cycle_next;
+      resets <= resets_next;
     end
   end
 

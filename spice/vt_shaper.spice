@@ -1,4 +1,4 @@
-.subckt vt_shaper VDDA VSS ibias sx ssar ires pha ph1 phs php phf phfn ph2 ph2n
+.subckt vt_shaper VDDA VSS ibias sx ssar ires pha ph1 phs phsn php phf phfn ph2 ph2n
 
 * BIAS
 * PMOS units of 1 LSB at ibias; four of them form the diode that the core's sink pulls
@@ -73,6 +73,23 @@ XKMO vmo VDDA cap_cmim w=18u l=18u
 XAP api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=18
 XAPC pd vnc api VSS sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
+* RESET SAMPLES
+* In a reset conversion (ph1 without phs) each sampler takes 8 LSB from its own units, so
+* every cell settles as in a conversion and the holder lands at its bias point. Otherwise
+* the units run into VSS: switched off they would swing to VDDA and kick vbpf.
+XQN1 qsn ph1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qsn = NAND(ph1, phsn)
+XQN2 qsn phsn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XQN3 qsn ph1 qn1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XQN4 qn1 phsn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XQI1 qs qsn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XQI2 qs qsn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XQX qxs vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=8
+XSQX qxs qsn sx VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XDQX qxs qs VSS VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XQS qss vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=8
+XSQS qss qsn ssar VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XDQS qss qs VSS VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+
 * SAMPLER SWITCH DRIVE
 * The sampler switches swing only to vsw, three NMOS diodes above VSS, so their
 * channel charge and its mismatch between the two samplers fall about threefold.
@@ -120,16 +137,17 @@ XCG8 cg cgn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XCP gp VDDA cap_cmim w=13.7u l=13.7u ; 280 fF, settles in php with gm near 55 uS
 
 * FINE COPIER
-* Diode-connected beside the coarse copier in php and alone in phf, so it takes up the
-* coarse copier's switch error from its own level.
+* Diode-connected beside the coarse copier from ph1 to the end of php and alone in phf, so
+* it takes up the coarse copier's switch error from its own level. Sharing the coarse
+* copier's whole diode interval lets both settle together after power-up.
 XMF fi gf VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMFC pd vpc fi VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XSFG gf pfr pd VDDA sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XDFG gf pfd gf VDDA sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u ; half-size dummy
 XCF gf VDDA cap_cmim w=8u l=8u ; 100 fF
-XFO1 pfn php VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; pfn = NOR(php, phf)
+XFO1 pfn cg VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; pfn = NOR(cg, phf)
 XFO2 pfn phf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XFO3 pfn php fo1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XFO3 pfn cg fo1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XFO4 fo1 phf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XFO5 pf pfn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XFO6 pf pfn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u

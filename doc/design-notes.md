@@ -59,6 +59,17 @@ repository.
   fix is in the holder's switching order (see vt_shaper below): its drain is precharged to its
   own tracking level before the gate switch closes, and it stays there while it holds.
 
+- **Completion guards (review finding F8).** No deck compares with `<` or `>` in `let`, `if` or
+  `dowhile` any more (checked with grep over benches/). Each measure is preset to an impossible
+  value and tested before a figure is printed. Run once by hand from signoff's run folders at tt
+  (2026-12-22): the shaper bench with its transient cut from 3.11 to 2.5 us, and the holder bench
+  cut from 5.16 to 4.5 us, each printed only its failure line and no figure.
+- **The rppd "V(i1,c) voltage is greater than specified by vmax" warnings (review finding F10)**
+  name vt_bgcore's R1 (e2 to VSS). In the start-up bench's logs at fast (27, -40 and 105 C, from
+  `signoff sim`) they all come before "Starting dynamic gmin stepping",
+  from the Newton iterates of the first operating-point attempt. The solved e2 is 0.04 to
+  0.06 V, and no log read shows the warning after "Initial Transient Solution".
+
 ## vt_bgcore
 
 - **The core never started.** The first start-up inverter had a 0.5/100 um PMOS gated by the
@@ -133,8 +144,8 @@ repository.
   5, php 7 to 9, phf 10 to 14, ph2 from 16. Shaper bench, schematic, `signoff sim` at each corner:
   0.017, 0.022 and 0.020 LSB at tt, slow and fast.
 - **The fine copier drifted from conversion to conversion** while only phf made it a diode: its
-  gate carried its own error forward. It is now a diode in php as well, in parallel with the
-  coarse copier, so each conversion starts it from the coarse level.
+  gate carried its own error forward. It is now a diode in parallel with the coarse copier as
+  well, so each conversion starts it from the coarse level.
 - **The holder's tracking start (review finding F1)** is fixed at its cause. In the tick between
   phf and ph2, latch F pulls sx, and h with it, to vpre, a replica of the holder's diode at its
   bias current. Latch H keeps h on sx from that tick until RES begins, then moves h and the
@@ -157,6 +168,43 @@ repository.
   and I_REF, and the tracking output's sink has its own line (vbo).
 - **A residue gain error remains**: about -0.008 LSB for each LSB of residue at tt and -0.012 at
   slow, from a long steady-state run of our own. Over the +-2 LSB range it stays inside the row.
+
+- **The top bench at slow left the loop 3 LSB off after reset** (`signoff sim ... top --corner
+  slow`, schematic, 2026-12-22: codes 0 0 0 0 0 0 1 1 0 1 1 1 1 1 0 1, residue_span 3 LSB). The
+  operating point starts both copier gates at VSS, fully on. In the reset conversion the fine
+  copier was not yet a diode before php, so the coarse copier stored 0.31 uA too much, which the
+  fine copier cannot take back, and I_RES started near -5.5 LSB. Three fixes, checked with the
+  holder bench from the VSS rail:
+  1. The fine copier is a diode from ph1 to the end of php beside the coarse one (its switch
+     drive is NOR(cg, phf)), so both settle together.
+  2. In a reset conversion (ph1 without phs) each sampler takes 8 LSB from its own units on vbpf,
+     so it settles as in a conversion. Outside ph1 the units run into VSS, because units switched
+     off swing to VDDA and kick vbpf (that alone moved the residue to 0.08 LSB).
+  3. One reset conversion was still too short from the rails: the S sampler's gate charged only
+     to 0.46 V in a 5-tick ph1 and I_RES ended at +10 LSB. vt_seq now runs two reset conversions
+     after rst_n and after a trim change, and the decimator ignores both codes. The holder bench
+     now starts from power-up (every gate at VSS) with two reset conversions: reset_lsb 0.29,
+     0.020 and 0.13 LSB and range error 0.027, 0.035 and 0.021 LSB at tt, slow and fast
+     (`signoff sim ... holder --corner C`, schematic, 2026-12-22).
+
+- **residue_mismatch is still missed.** The 20-sample run of the shaper bench at tt
+  (`signoff sim ... shaper --corner tt`, schematic, 2026-12-22) gives 0.017 LSB nominal and a worst
+  of 0.067 LSB (sample 1), two samples above 0.05, sigma 0.017. In every sample the error at code 0
+  and at code 15 is nearly the same, so it is an offset between the two samplers, not a gain error.
+  The threshold mismatch of the sampler switches accounts for it: the charge that a switch leaves
+  on its hold capacitor scatters by Cox A_VT sqrt(WL) whatever its drive, and the sampler's gm/C is
+  fixed by settling in ph1, so with switches already at the minimum size (0.15u/0.45u) only a
+  different sampling scheme reduces it. Attempts, each a 20-sample run of a warm-start bench of our
+  own at tt:
+  1. 0.3u/0.6u switches with half-size dummies and full swing: sigma about 0.05 LSB.
+  2. 0.15u/0.45u switches without dummies, swinging only to vsw: sigma about 0.022 LSB, worst
+     0.065 LSB. This is the design now.
+  3. 100 fF hold capacitors: little gain, and a slower first conversion.
+  4. Slower samplers: 1.5u/10u failed code 15 at fast; 2u/6u gave no gain.
+  5. 150 fF on the fine copier left it unsettled in phf; a slow ph1r edge gave no gain; a lower vnc
+     made it worse.
+  The next candidate is a fine second sampling step for both samplers (as the copier has), which
+  needs a fine phase after ph1 in RES.
 
 ## vt_dac
 

@@ -1343,6 +1343,15 @@ foreach {net x} {sx -17500 ssar 17500 phs 56000 pha 57000 phsn 58000 vbp -56000}
     rect m4 [expr {$x - 100}] -3000 [expr {$x + 100}] [expr {$y + 150}]
 }
 
+# The phase tracks run on to the left as far as on the right. Drawn to the right
+# only, pha lay beside the isar piece of the next channel and not beside ix, and
+# put 0.5 fF on isar alone: the extracted comparator then took the same side at
+# either sign of the 1/16 LSB step.
+foreach {net x} {phs 56000 pha 57000 phsn 58000} {
+    lassign $comparator_pins($net) layer x1 y1 x2 y2
+    rect m3 [expr {-$x - 150}] $y1 $x1 $y2
+}
+
 set index 0
 foreach port {VDDA VSS ibias ix isar ires pha phan phb phbn phs phsn ph1 php
               phf phfn ph2 ph2n q qn} {

@@ -252,14 +252,4 @@ XPG3 pren qf pg VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XPG4 pg phfn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSPR sx pren vpre VDDA sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; lifts sx by about 2 V within the tick
 
-* WIRE LOADS
-Cw1 pd VSS 5f ; wire load estimate
-Cw2 h VSS 5f ; wire load estimate
-Cw3 o VSS 5f ; wire load estimate
-Cw4 gp VSS 2f ; wire load estimate
-Cw5 gh VSS 2f ; wire load estimate
-Cw6 gx VSS 2f ; wire load estimate
-Cw7 gs VSS 2f ; wire load estimate
-Cw8 gf VSS 2f ; wire load estimate
-Cw9 vpre VSS 5f ; wire load estimate
 .ends

@@ -29,6 +29,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vt_core.tcl < /dev/null
 	test -s build/layout/vt_core.gds
 
+# doc/vt_core.png, the picture of the drawn core, from KLayout's Python module
+PYTHON_EXE ?= python3
+.PHONY: picture
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/vt_core.gds doc/vt_core.png
+
 test:
 	tclsh tests/run.tcl
 

@@ -97,27 +97,38 @@ XMLq 0 qlogic 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Every tran opens a new plot, so state that spans runs is kept in variables.
 
 * STEP CALIBRATION
-* The step current goes as 1/L; two passes land it within 1% of 4.58 nA.
+* The step current goes as 1/L; two passes land it within 1% of 4.58 nA. Each pass reads
+* it at the end of a 20 ns transient, whose operating point starts from the .ic values:
+* a bare op found no operating point at ss, wcs, 105 C.
 let target = 73.3e-9 / 16
 let lnow = 16e-6
 let k = 0
-while k lt 2
-  op
-  let step = abs(i(vmd))
-  let lnow = lnow * step / target
-  alterparam lstep = $&lnow
-  reset
+set ok = 1
+while k lt 3
+  let step = -1
+  let isar0 = -1
+  tran 0.5n 20n
+  meas tran step find i(vmd) at=20n
+  meas tran isar0 find i(vms) at=20n
+  let step = abs(step)
+  let isar0 = abs(isar0)
+  if (step lt 1e-10) | (step gt 1e-7)
+    set ok = 0
+  end
+  if k lt 2
+    let lnow = lnow * step / target
+    alterparam lstep = $&lnow
+    reset
+  end
   let k = k + 1
 end
-op
-let step = 1e9 * abs(i(vmd))
-let isar0 = 1e6 * abs(i(vms))
-set stepna = $&step
-set isarua = $&isar0
-set ok = 1
-if abs(step / (1e9 * target) - 1) gt 0.02
+if abs(step / target - 1) gt 0.02
   set ok = 0
 end
+let step = 1e9 * step
+let isar0 = 1e6 * isar0
+set stepna = $&step
+set isarua = $&isar0
 
 * DECISIONS OF BOTH SIGNS
 set worst = 0

@@ -39,8 +39,11 @@ def main():
         props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
 
+    # picture in the cell's own aspect ratio, 1200 pixels on its long side
+    box = view.active_cellview().cell.dbbox()
+    scale = 1200 / max(box.width(), box.height())
     view.zoom_fit()
-    view.save_image(png, 1200, 1200)
+    view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
 
 
 if __name__ == "__main__":

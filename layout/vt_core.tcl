@@ -907,9 +907,15 @@ proc decoupling {x0 y0 width limit caps} {
             if {![spine_room $supply $under]} {error "$instance: no room for a $supply spine"}
             limited_spine $supply $under $y0 $limit
         }
+        # An island on a line that has spines of its own stays in the field, so that it
+        # runs beside no switched net.
         set island [expr {$cx + $plate + 910}]
         while {![spine_room $line $island]} {incr island 500}
-        lappend ::spine_x($line) $island
+        if {[spine_list $line] ne {}} {
+            limited_spine $line $island $y0 $limit
+        } else {
+            lappend ::spine_x($line) $island
+        }
         lappend placed [list $instance $w $cx [expr {$y + $plate}] $line $supply]
         set x [expr {$island + 2000}]
         set height [expr {max($height, 2 * $plate)}]
@@ -1052,7 +1058,10 @@ auto_row logic_n2 {
     {XLF7  nlogic {qfn phf VSS VSS}}
     {XLF8  nlogic {qfn qf VSS VSS}}
     {XPG3  nwide  {pren qf pg VSS}}
-    {XPG4  nwide  {pg phfn VSS VSS}}
+    {XPG4  nwide  {pg phfn pg2 VSS}}
+    {XPG6  nwide  {pg2 pfe VSS VSS}}
+    {XLE1  nslow  {pfe1 pfn VSS VSS}}
+    {XLE3  nslow  {pfe pfe1 VSS VSS}}
     {XLD1  nslow  {prd pren VSS VSS}}
     {XLD3  nslow  {prs prd VSS VSS}}
     {XLH3  nwide  {hrn pha lh1 VSS}}
@@ -1091,6 +1100,9 @@ auto_row logic_p2 {
     {XLF6  plogic {qfn qf qfn1 VDDA}}
     {XPG1  plogic {pren qf VDDA VDDA}}
     {XPG2  plogic {pren phfn VDDA VDDA}}
+    {XPG5  plogic {pren pfe VDDA VDDA}}
+    {XLE2  pslow  {pfe1 pfn VDDA VDDA}}
+    {XLE4  pslow  {pfe pfe1 VDDA VDDA}}
     {XLD2  pslow  {prd pren VDDA VDDA}}
     {XLD4  pslow  {prs prd VDDA VDDA}}
     {XLH1  plogic {hrn pha VDDA VDDA}}
@@ -1146,7 +1158,9 @@ set gate_y [lindex $pieces(memory.g,gf) 0 0]
 # right-hand end of this row. Each of their edges dumps the charge of pfr and
 # pfd into vswp, so these two nets must stay short: with 40 fF of wiring each
 # they held vswp 0.75 V above its level in the schematic.
-row switches {VDDA VSS vswp pfr pfd pd h VDDA gh gf gp} {cgn cg pfr pfd ph2n ph2 pf pfn} [list \
+# Supply tracks part pfr from pfd in both channels. Side by side they shared 2.3 fF,
+# and ph2n lay beside pfd, which left 5 mV on gf as the fine switch opened.
+row switches {VDDA VSS vswp pfr VSS pfd VDDA pd h VDDA gh gf gp} {cgn cg pfr VDDA pfd VDDA ph2n ph2 pf pfn} [list \
     [list at [expr {$xh - 415}]] {XSHG pnarrow {h ph2n gh VDDA}} \
     [list at [expr {$xh + 2165}]] {XDHG pdummy {gh ph2 gh VDDA}} \
     [list at [expr {$xf - 415}]] {XSFG pnarrow {pd pfr gf VDDA}} \
@@ -1168,7 +1182,8 @@ set copier_caps [list \
 set row_top [expr {max($row_top, $gate_y + 4600 + 1500)}]
 
 # sampler switches on the drains; the SAR side carries dummies of the X side's
-row sampler_p {VDDA vpre {qxs qss} - pd h {sx ssar}} {VDDA qsn qhb pren pxn qan} {
+# VDDA tracks keep pd and h off sx and ssar, which swing by 2 V.
+row sampler_p {VDDA vpre {qxs qss} pd VDDA h VDDA {sx ssar}} {VDDA qsn qhb pren pxn qan} {
     {XSHX plogic  {h qhb sx VDDA}}
     {XSPR pswitch {vpre pren sx VDDA}}
     {XSQX plogic  {qxs qsn sx VDDA}}
@@ -1198,7 +1213,8 @@ row quad_low {VSS {xd sd}} {{gx gs}} {
     {XMX1 nsampler {VSS gx xd VSS}}
     {XMS1 nsampler {sd gs VSS VSS} mirror}
 } down
-row quad_high {VSS xd sd} {{gs gx}} {
+# VSS between the two drain tracks
+row quad_high {VSS xd VSS sd} {{gs gx}} {
     {XMS2 nsampler {VSS gs sd VSS}}
     {XMX2 nsampler {xd gx VSS VSS} mirror}
 }

@@ -246,10 +246,20 @@ XLF5 qfn1 phf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2
 XLF6 qfn qf qfn1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLF7 qfn phf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XLF8 qfn qf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XPG1 pren qf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; pren = NAND(qf, phfn)
+* The precharge also waits for pfe, pfn delayed by two slow inverters, so the fine
+* switch is off before sx moves. Started on phfn alone, it raced the fine switch's
+* drive, and in the extracted core sx rose 3 ns before pfr and kicked pd through
+* their wiring.
+XLE1 pfe1 pfn VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLE2 pfe1 pfn VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLE3 pfe pfe1 VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLE4 pfe pfe1 VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XPG1 pren qf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; pren = NAND(qf, phfn, pfe)
 XPG2 pren phfn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XPG5 pren pfe VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XPG3 pren qf pg VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XPG4 pg phfn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XPG4 pg phfn pg2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XPG6 pg2 pfe VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSPR sx pren vpre VDDA sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; lifts sx by about 2 V within the tick
 
 .ends

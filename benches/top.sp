@@ -7,9 +7,11 @@ Veetad whole circuit: conversions at the corner temperature
 * Codes need currents to about 1 nA in 2 uA, so reltol 1e-3 serves here and halves the run time.
 * The switched-current hold nodes float at the operating point while every phase is low.
 * 1 Tohm from each node to ground gives them a path; it leaks about 1 pA a node.
-* With the default sparse solver one Newton step failed for good at 2.78 us at 27 C (timestep
-* too small, reported in Q1); KLU passed it in about the same run time.
-.option reltol=1e-3 rshunt=1e12 klu
+* Whether a Newton step converges here depends on the linear solver, and no circuit cause
+* was found. With KLU the 20 C run stopped at 2.49 us (timestep too small, reported in Q1)
+* and the 80 C operating point failed. The default sparse solver passed both, and 27 C,
+* where it had stopped an earlier circuit at 2.78 us.
+.option reltol=1e-3 rshunt=1e12
 
 .param tw4=1 tw3=0 tw2=0 tw1=0 tw0=0
 
@@ -137,7 +139,13 @@ if (tfa gt 0) & (trb gt tfa)
 end
 
 * COLLECTOR-EMITTER VOLTAGES
-* Q1, Q2 (over R1), the CTAT device Q3 and the cascode-gate replica QG.
+* Q1, Q2 (over R1), the CTAT device Q3 and the cascode-gate replica QG, only from a transient
+* that reached its end.
+let tlast = time[length(time) - 1]
+if tlast lt 25.44u
+  echo "top: the transient stopped at $&tlast s"
+  quit
+end
 let vq1 = v(xdut.xbg.c1)
 let vq2 = v(xdut.xbg.c2) - v(xdut.xbg.e2)
 let vq3 = v(xdut.xbg.c3)

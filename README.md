@@ -79,26 +79,40 @@ temperature that their mean stands for:
 
     make convert
 
-The tests, as CI runs them (RTL build, `signoff run` on every configuration, the pending list,
-and the tests of the bench figure scripts):
+The drawn core (vt_comp and vt_shaper as vt_core), from `layout/vt_core.tcl` into
+`build/layout/`, and its picture `doc/vt_core.png` (KLayout's Python module, `PYTHON_EXE`):
+
+    make layout
+    make picture PYTHON_EXE=$PYTHON_EXE
+
+The top bench at tt from -40 to 105 C, and each block's shortest bench at the corner crossings of
+`benches/crossings.toml` (both print a table and fail if a run gives no figure):
+
+    make sweep
+    make crossings
+
+The tests, as CI runs them (RTL and layout build, `signoff run` on every configuration, the
+pending list, and the tests of the bench figure scripts):
 
     bash .ci/run
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, and runs it on
-`signoff/veetad.toml`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failure stands in `signoff/pending`. The benches also need ngspice 45 with
-its Icarus co-simulation library (d_cosim), Icarus Verilog 13, Tcl 8.6 and the ihp-sg13g2 kit
-under `$PDK_ROOT`.
+`signoff/veetad.toml` (the macro) and `signoff/vt_core.toml` (the drawn core). Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
+`signoff/pending`. The benches also need ngspice 45 with its Icarus co-simulation library
+(d_cosim), Icarus Verilog 13, Tcl 8.6 and the ihp-sg13g2 kit under `$PDK_ROOT`. The layout needs
+Magic with the kit's device generators, netgen and KLayout.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
 | `spice/` | one subcircuit a file; `veetad.spice` is the analog top |
-| `benches/` | ngspice decks, and `figures.tcl`, which makes the top, comparator and shaper figures from each deck's raw lines |
+| `benches/` | ngspice decks, `figures.tcl` (the top, comparator, shaper, offset, DAC and trim figures from each deck's raw lines), and the sweep and crossings scripts |
 | `rtl/` | conversion control: `vt_seq`, `vt_sar`, `vt_dec` in `vt_ctrl` |
-| `signoff/` | `veetad.toml`, the copy of the specification's limits, `pending` |
+| `layout/` | `vt_core.tcl`, the Magic script that draws vt_core, and `picture.py` |
+| `signoff/` | `veetad.toml`, `vt_core.toml`, the copies of the specification's limits, `pending` |
 | `tests/` | tests of `benches/figures.tcl` (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | `design_review.rst`, `design-notes.md` |
+| `doc/` | `design_review.rst`, `design-notes.md`, `vt_core.png` |

@@ -1,9 +1,10 @@
 # Design notes
 
-Failures met while designing, each with its cause and fix. Every figure here is from the
-schematic. Figures with a bench and corner come from `signoff sim` of that bench; the
-others come from a designer's own ngspice runs of the block, which are not kept in the
-repository.
+Failures met while designing, each with its cause and fix. Figures are from the schematic
+unless they say that they come from the extracted core (vt_core, extracted by signoff from the
+GDS that `make layout` builds). Figures with a bench and corner come from `signoff sim` of that
+bench; the others come from our own ngspice runs of copies of those decks, which are not kept in
+the repository.
 
 ## Benches and ngspice
 
@@ -69,6 +70,14 @@ repository.
   `signoff sim`) they all come before "Starting dynamic gmin stepping",
   from the Newton iterates of the first operating-point attempt. The solved e2 is 0.04 to
   0.06 V, and no log read shows the warning after "Initial Transient Solution".
+
+- **The comparator bench found no operating point at ss, wcs, 105 C.** Its step calibration
+  ran a bare `op`, in which gmin stepping, source stepping and the transient operating point all
+  ended in NaN ("trouble with node vdda"), while the transients, which start from the `.ic`
+  values, converged. It failed in some runs and not in others as the core changed (the
+  clean-clone run of 33ec456, and `make crossings` on 60c4e50). The calibration now reads the step
+  current at the end of a 20 ns transient, and fails the run when no current in the expected
+  range was read. Before, a failed `op` left the step undefined and the guard passed.
 
 ## vt_bgcore
 
@@ -205,6 +214,44 @@ repository.
      made it worse.
   The next candidate is a fine second sampling step for both samplers (as the copier has), which
   needs a fine phase after ph1 in RES.
+
+## vt_core drawn and extracted
+
+The figures in this section come from our own ngspice runs of copies of the shaper deck at tt
+(3.1 us, two kept residues) on vt_core extracted from the layout of each commit, unless a
+signoff run is named. The residue error is the worse of the residues at codes 0 and 15.
+
+- **LVS failed on the wire-load estimates.** The ideal capacitors Cw1 to Cw9 in vt_shaper and Csx,
+  Cssar, Cibias in vt_core have no drawn counterpart. They are gone from the schematic (60c4e50),
+  and the core matches its layout.
+- **The extracted core gave 1.30 LSB of residue error at tt** (`signoff sim` of the shaper bench,
+  60c4e50), against 0.052 LSB on the same schematic. With every parasitic capacitor removed the
+  extracted netlist gave 0.043 LSB, with only the capacitors to VDDA and VSS 0.020 LSB, and with
+  only the coupling capacitors 1.59 LSB. So coupling between nets was the cause, not load. Removing
+  the coupling of one group of nets at a time showed that most of it came through sx, ssar, h
+  and pd, and waveforms showed why: at the end of phf the sx precharge started on phfn, while the
+  fine switch's drive (pfn and pf carry 81 and 36 fF of wiring) lagged by 3 ns. sx rose by 2 V
+  with the fine switch still closed and kicked pd and gf through about 0.5 fF each, and gf kept
+  14 mV more than in the schematic.
+- **Attempt 1: the precharge waits for the fine switch** (982db09). pren is now NAND(qf, phfn,
+  pfe), where pfe is pfn through two slow inverters. The error fell from 1.30 to 0.26 LSB
+  extracted, and from 0.052 to 0.034 LSB on the schematic (`signoff sim ... shaper --corner tt
+  --schematic --samples 0`).
+- **Attempt 2: supply tracks and short decoupling spines** (982db09). VSS runs between the xd and
+  sd tracks, VDDA between pd, h and the sx and ssar tracks, and a decoupling capacitor's island
+  spine stays in the bias field when its line has spines of its own. vnc lost 30 fF to vswp and
+  9.6 fF to phsn, but the error stayed at 0.25 to 0.27 LSB.
+- **Attempt 3: pfr and pfd kept apart** (982db09). Supply tracks between the fine switch's gate
+  line and its dummy's cut their coupling from 2.3 to 0.5 fF and took ph2n off pfd: 0.23 LSB
+  (0.09 at code 0). Two more changes, tried only as netlist edits, gained nothing: fine switch
+  drivers three times wider (0.24 LSB), and the dummy driven one inverter after the switch
+  (0.24 LSB).
+- **What is left.** With the coupling of pfr and pfd to every other net removed the error is
+  0.08 LSB at code 0 and 0.02 at code 15, and with all coupling removed 0.01 LSB. The rest comes
+  from many couplings of 0.3 to 0.4 fF between the fine switch's gate lines and vswp, cg and cgn.
+  vswp, the low level of the fine switch drive, sits 0.17 V above its schematic level in the
+  extracted core, because the switch and dummy lines pump it. The next step is a layout in which
+  the fine switch, its dummy and their drivers sit beside gf, with vswp decoupled at the switch.
 
 ## vt_dac
 

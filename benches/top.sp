@@ -7,11 +7,10 @@ Veetad whole circuit: conversions at the corner temperature
 * Codes need currents to about 1 nA in 2 uA, so reltol 1e-3 serves here and halves the run time.
 * The switched-current hold nodes float at the operating point while every phase is low.
 * 1 Tohm from each node to ground gives them a path; it leaks about 1 pA a node.
-* Whether a Newton step converges here depends on the linear solver, and no circuit cause
-* was found. With KLU the 20 C run stopped at 2.49 us (timestep too small, reported in Q1)
-* and the 80 C operating point failed. The default sparse solver passed both, and 27 C,
-* where it had stopped an earlier circuit at 2.78 us.
-.option reltol=1e-3 rshunt=1e12
+* Whether a Newton step converges on a logic edge depends on the linear solver (timestep too
+* small, reported in Q1 while vt_bgcore is still), and no circuit cause has been found. KLU
+* passes the three corners; the sparse solver failed more temperatures of make sweep.
+.option reltol=1e-3 rshunt=1e12 klu
 
 .param tw4=1 tw3=0 tw2=0 tw1=0 tw0=0
 

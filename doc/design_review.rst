@@ -152,3 +152,86 @@ A second reading of the plan and the specification found one more case, which he
        mean within 0.3 LSB of an unsaturated model are added.
      - Row ``convert_unsaturated``: codes 0 and 1 at slow, 14 and 15 at fast. The run with the
        corner's trim word and the model comparison are open (``convert_trimmed``).
+
+Review of the first cut
+-----------------------
+
+The first cut converted at 27 C with every block as transistors. Its review found the cases
+below. The figures in the last column come from the CI run that ``README.md`` reports
+(@RUN@). Where a row runs on vt_core, the core is extracted from its drawn layout; every other
+block is a schematic. Rows that are still missed stand in ``signoff/pending`` with their best
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - At each rise of ph2 the holder's gate joined a drain that sat at the ix level, so I_RES
+       jumped to the limiter and cycle 1 decided on it. Codes ran 8, 8, 5 at 27 C and the residue
+       swung over 2.1 LSB.
+     - The holder's drain is precharged to its own tracking level (a replica, vpre) in the tick
+       before its gate switch closes, and stays there while it holds. rst_n and a trim change are
+       followed by two reset conversions.
+     - Row ``residue_trajectory`` (top bench, peak-to-peak of the residue worked out from the 16
+       codes): @F1@. Known-answer tests ``residue_*`` in ``tests/run.tcl``.
+   * - F2
+     - Residue error 0.051, 0.067 and 0.213 LSB at tt, slow and fast, and 16 of 20 mismatch
+       samples over 0.05 LSB, with a dummy tuned at one corner.
+     - A fine second copy step (a second PMOS copier, diode-connected alone in phf), sampler and
+       fine switches driven with a reduced swing, reset samples for the samplers, and a sx
+       precharge that waits for the fine switch to open.
+     - Rows ``residue`` and ``residue_mismatch``. Schematic: 0.034 LSB at tt (``signoff sim``).
+       Extracted: @F2@. Both rows are open: coupling in the drawn shaper, three attempts in
+       ``doc/design-notes.md``.
+   * - F3
+     - The comparator's offset had never been simulated and was estimated at 1.3 to 1.7 LSB
+       (3 sigma).
+     - The ``offset`` bench searches the input step that flips the decision in each of 20
+       mismatch samples (``alterparam`` keeps the sample).
+     - Row ``comparator_offset`` (within -1.5 and +1.5 LSB, so that one LSB of quantisation
+       stays inside -1.5 to +2.5 LSB): @F3@. Row ``comparator``: @F3b@.
+   * - F4
+     - The sign-off used 130 CPU-minutes, 96 of them in the shaper's mismatch run.
+     - The reset cases left the shaper bench for the holder bench, and the shaper bench keeps
+       two residues in 3.1 us.
+     - Shaper bench on the schematic: 1.3 CPU-minutes at tt. The whole sign-off: @F4@ (the
+       ``README.md`` run-time table).
+   * - F5
+     - Benches fed VDDA with no source impedance, held the DAC bits at the rails, and the shaper
+       reached its slow operating point only through the transient fallback.
+     - VDDA through 13 ohm of rppd, DAC bits through vt_lsup, ``rshunt`` and ``.ic`` values for
+       the floating hold nodes and latches.
+     - No bench log of @RUN@ shows the transient fallback. ``bench_drive`` is off the pending
+       list.
+   * - F6
+     - vt_shaper held a 0 V source between ibias and vbp, which LVS cannot match.
+     - A plain net.
+     - ``signoff/vt_core.toml``: LVS matches (@RUN@). The three sources of vt_bgcore stay in
+       ``signoff/pending`` (``zero_volt_sources``).
+   * - F7
+     - Corners were closed at three points only.
+     - ``make crossings`` runs each block's shortest bench at five crossings.
+     - The design notes (corner crossings): @F7@.
+   * - F8
+     - ``let ok = tend > 8.76u`` redirected output, so the shaper bench's guard could not fail.
+     - ``gt`` in every deck, and each measure preset to an impossible value.
+     - The shaper and holder benches, cut short by hand, printed no figure (design notes).
+   * - F9
+     - DAC units of 1u/5u scatter about 2%, an estimated 1.3 K of mid-scale INL at 3 sigma
+       against a 0.8 K share of the budget.
+     - Measured before any resize.
+     - Row ``dac_inl`` (20 samples, 3 sigma): @F9@.
+   * - F10
+     - Whole-circuit runs were shown at three temperatures, and the rppd "greater than vmax"
+       warnings were not explained.
+     - ``make sweep`` runs the top bench at tt from -40 to 105 C, and prints a temperature that
+       gives no figures as a failure.
+     - The design notes (temperature sweep): with KLU 9 of 11 temperatures finished (60c4e50),
+       with the sparse solver 4 of 9 (c6e2d1a). Open (``sweep`` in ``signoff/pending``): the runs
+       stop in Q1 on a logic edge, cause not found. The vmax warnings come only from
+       operating-point iterates, never from a transient.

@@ -79,6 +79,77 @@ the repository.
   current at the end of a 20 ns transient, and fails the run when no current in the expected
   range was read. Before, a failed `op` left the step undefined and the guard passed.
 
+## Corner crossings (review finding F7)
+
+`make crossings` runs each block's shortest bench at five crossings of process, supply,
+temperature and passives (`benches/crossings.toml`), through `signoff sim` with `--samples 0`.
+vlogic is 1.08 V at 3.0 V and 1.32 V at 3.6 V. The startup and comparator rows add -40 and 105 C
+at each crossing.
+
+| crossing | process | VDDA | temperature | res, cap, hbt |
+|---|---|---|---|---|
+| slow_hot | ss | 3.0 V | 105 C | wcs |
+| fast_cold | ff | 3.6 V | -40 C | bcs |
+| fast_hot_low | ff | 3.0 V | 105 C | bcs |
+| slow_bcs | ss | 3.0 V | -40 C | bcs |
+| fast_wcs | ff | 3.6 V | 105 C | wcs |
+
+The startup, stab, dac and levels benches ran on 60c4e50 (schematic; these blocks have not
+changed since), and the comparator and shaper benches ran on 982db09 with vt_core extracted.
+
+- **Start-up.** 6.2 to 11.7 us at the crossings and 12.8 us at worst over the added temperatures
+  (slow_hot at -40 C), against 20 us. The largest V_CE is 0.79 V, against 1.5 V.
+- **Core stability.** 50.4 deg at slow_hot, 50.9 deg at fast_wcs and 52.3 to 53.2 deg elsewhere,
+  against 45 deg.
+- **DAC.** The LSB is 66.2 nA with wcs resistors and 79.6 to 80.1 nA with bcs, and the INL
+  without mismatch stays below 2e-4 LSB. No row judges the DAC at a corner.
+- **Level shifters.** The up shifter takes 0.64 to 2.10 ns (slow_hot) with up to 1.12 ns of skew,
+  the down shifter at most 0.52 ns. No row judges them.
+- **Comparator (extracted).** 34.4 to 55.5 ns against 60 ns, worst at fast_wcs, 105 C. On 60c4e50
+  slow_hot at 105 C gave no value because the calibration's operating point failed (see Benches
+  and ngspice); on 982db09 it gives 53.5 ns.
+- **Shaper (extracted).** 0.88 (slow_hot), 0.37 (fast_cold), 0.13 (fast_hot_low), 0.25 (slow_bcs)
+  and 0.09 LSB (fast_wcs), against 0.05 LSB, so every crossing fails, as the signoff corners do
+  (row residue, pending). On 60c4e50 they were 0.91 to 1.76 LSB. The slow, hot crossing is the
+  worst, which the next layout of the fine switch must be checked against.
+
+## Temperature sweep (review finding F10)
+
+`make sweep` runs the top bench at tt from -40 to 105 C. Neither solver finishes every
+temperature yet, so F10 is open (`sweep` in `signoff/pending`).
+
+| temperature | KLU, 60c4e50 | sparse solver, c6e2d1a |
+|---|---|---|
+| -40 C | mean 2.375 (+1.47 LSB) | stopped at 3.52 us |
+| -25 C | 3.8125 (+1.54) | stopped at 2.27 us |
+| -10 C | 5.000 (+1.36) | 4.0625 (+0.43) |
+| 5 C | 6.4375 (+1.44) | 5.3125 (+0.31) |
+| 20 C | stopped at 2.49 us | stopped at 3.74 us |
+| 35 C | 9.0625 (+1.34) | 8.125 (+0.40) |
+| 50 C | 10.4375 (+1.35) | 9.500 (+0.41) |
+| 65 C | 11.8125 (+1.36) | not finished, stopped by us |
+| 80 C | operating point failed | operating point failed |
+| 95 C | 14.5625 (+1.38) | not finished, stopped by us |
+| 105 C | 15.000 (+0.91) | stopped at 2.09 us |
+
+- **The runs stop on a logic edge.** Every stop is "timestep too small" reported in Q1 of
+  vt_bgcore (xq1_1), on a phase edge, while every vt_bgcore node is still to within 1 uV in the
+  last accepted steps. In a 2.6 us copy of the 20 C run (KLU) abstol from 1e-13 to 1e-10 changed
+  nothing, and reltol 1e-4 or the sparse solver passed that point. The 80 C operating point failed
+  after gmin stepping, source stepping and the transient operating point, with vt_bgcore half
+  started. No circuit cause has been found.
+- **Solver.** The sparse solver passed 20, 27, 50, 80 and 105 C in copies of the 60c4e50 decks,
+  but in the sweep of c6e2d1a it stopped at five temperatures, so the top bench stays on KLU,
+  which finishes the three signoff corners. The next attempt is reltol 1e-4 (the toolchain notes'
+  remedy for such stops), which doubles the top bench's run time.
+- **Offsets.** On 60c4e50 every temperature read 1.3 to 1.5 LSB high, the residue error of the
+  first drawn core. On c6e2d1a the finished temperatures read 0.31 to 0.43 LSB high.
+- **The rppd vmax warnings** all come from the operating-point iterates before "Initial Transient
+  Solution". They name XRN, XRCC, XRCP and XR1 of vt_bgcore, the supply resistor XRdda and X273 of the
+  extracted vt_core, and none appears in a transient.
+- **A cut-off run printed a figure.** The top bench printed vce_max_v from a transient that had
+  stopped (0.71 V at 20 C). It now prints it only when the transient reached its end.
+
 ## vt_bgcore
 
 - **The core never started.** The first start-up inverter had a 0.5/100 um PMOS gated by the

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. Each finding below is a case that they worked through
 by hand and that failed; the plan was fixed before design. The last column names
-what covers the finding in this repository now; its figures are from the schematic, in the
-CI run of 2026-12-21 that ``README.md`` reports. A finding whose part does not
+what covers the finding; its figures are from the schematic, in the CI run of 2026-12-21,
+before the core was drawn, and have not been brought up to date. The review of the first cut
+below gives the figures of the run that ``README.md`` reports. A finding whose part does not
 exist yet is listed as open, and its part stands in ``signoff/pending``.
 
 .. list-table::
@@ -158,7 +159,7 @@ Review of the first cut
 
 The first cut converted at 27 C with every block as transistors. Its review found the cases
 below. The figures in the last column come from the CI run that ``README.md`` reports
-(@RUN@). Where a row runs on vt_core, the core is extracted from its drawn layout; every other
+(the clean-clone CI run of 0f1a09b on 2026-12-22). Where a row runs on vt_core, the core is extracted from its drawn layout; every other
 block is a schematic. Rows that are still missed stand in ``signoff/pending`` with their best
 figure.
 
@@ -178,7 +179,7 @@ figure.
        before its gate switch closes, and stays there while it holds. rst_n and a trim change are
        followed by two reset conversions.
      - Row ``residue_trajectory`` (top bench, peak-to-peak of the residue worked out from the 16
-       codes): @F1@. Known-answer tests ``residue_*`` in ``tests/run.tcl``.
+       codes): 1.13, 0.94 and 1.00 LSB at tt, slow and fast. The codes at 27 C now run 7 7 8 7 8 7 7 8 (mean 7.31). Known-answer tests ``residue_*`` in ``tests/run.tcl``.
    * - F2
      - Residue error 0.051, 0.067 and 0.213 LSB at tt, slow and fast, and 16 of 20 mismatch
        samples over 0.05 LSB, with a dummy tuned at one corner.
@@ -186,7 +187,7 @@ figure.
        fine switches driven with a reduced swing, reset samples for the samplers, and a sx
        precharge that waits for the fine switch to open.
      - Rows ``residue`` and ``residue_mismatch``. Schematic: 0.034 LSB at tt (``signoff sim``).
-       Extracted: @F2@. Both rows are open: coupling in the drawn shaper, three attempts in
+       Extracted: 0.232, 0.184 and 0.155 LSB at tt, slow and fast, and 0.281 LSB worst of 20 samples. Both rows are open: coupling in the drawn shaper, three attempts in
        ``doc/design-notes.md``.
    * - F3
      - The comparator's offset had never been simulated and was estimated at 1.3 to 1.7 LSB
@@ -194,29 +195,29 @@ figure.
      - The ``offset`` bench searches the input step that flips the decision in each of 20
        mismatch samples (``alterparam`` keeps the sample).
      - Row ``comparator_offset`` (within -1.5 and +1.5 LSB, so that one LSB of quantisation
-       stays inside -1.5 to +2.5 LSB): @F3@. Row ``comparator``: @F3b@.
+       stays inside -1.5 to +2.5 LSB): -0.77 to +0.65 LSB over 20 samples. Row ``comparator``: 40.3 and 53.5 ns at slow, -40 and 105 C, in both configurations.
    * - F4
      - The sign-off used 130 CPU-minutes, 96 of them in the shaper's mismatch run.
      - The reset cases left the shaper bench for the holder bench, and the shaper bench keeps
        two residues in 3.1 us.
-     - Shaper bench on the schematic: 1.3 CPU-minutes at tt. The whole sign-off: @F4@ (the
+     - Shaper bench on the schematic: 1.3 CPU-minutes at tt. The whole sign-off: 20 min 43 s on 8 cores and about 120 CPU-minutes, so the CPU budget is open (``signoff_cost`` in ``signoff/pending``) (the
        ``README.md`` run-time table).
    * - F5
      - Benches fed VDDA with no source impedance, held the DAC bits at the rails, and the shaper
        reached its slow operating point only through the transient fallback.
      - VDDA through 13 ohm of rppd, DAC bits through vt_lsup, ``rshunt`` and ``.ic`` values for
        the floating hold nodes and latches.
-     - No bench log of @RUN@ shows the transient fallback. ``bench_drive`` is off the pending
+     - No bench log of the clean-clone CI run of 0f1a09b on 2026-12-22 shows the transient fallback. ``bench_drive`` is off the pending
        list.
    * - F6
      - vt_shaper held a 0 V source between ibias and vbp, which LVS cannot match.
      - A plain net.
-     - ``signoff/vt_core.toml``: LVS matches (@RUN@). The three sources of vt_bgcore stay in
+     - ``signoff/vt_core.toml``: LVS matches (the clean-clone CI run of 0f1a09b on 2026-12-22). The three sources of vt_bgcore stay in
        ``signoff/pending`` (``zero_volt_sources``).
    * - F7
      - Corners were closed at three points only.
      - ``make crossings`` runs each block's shortest bench at five crossings.
-     - The design notes (corner crossings): @F7@.
+     - The design notes (corner crossings): start-up, core stability and the comparator meet their rows at every crossing, and the shaper misses row residue at every crossing (0.09 to 0.88 LSB), as it does at the signoff corners.
    * - F8
      - ``let ok = tend > 8.76u`` redirected output, so the shaper bench's guard could not fail.
      - ``gt`` in every deck, and each measure preset to an impossible value.
@@ -225,7 +226,7 @@ figure.
      - DAC units of 1u/5u scatter about 2%, an estimated 1.3 K of mid-scale INL at 3 sigma
        against a 0.8 K share of the budget.
      - Measured before any resize.
-     - Row ``dac_inl`` (20 samples, 3 sigma): @F9@.
+     - Row ``dac_inl`` (20 samples, 3 sigma): 0.61 K, met.
    * - F10
      - Whole-circuit runs were shown at three temperatures, and the rppd "greater than vmax"
        warnings were not explained.

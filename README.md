@@ -25,52 +25,71 @@ Based on a Fully Current Processing Error-Feedback Noise-Shaping SAR ADC in 180-
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run
-signoff/veetad.toml` inside `.ci/run`, run in a fresh clone of this repository on 2026-12-21
-(verdict SIGNOFF OPEN, every failure on the pending list).
+Every figure below comes from the `signoff run` of both configurations inside `.ci/run`, run in a
+fresh clone of commit 0f1a09b on 2026-12-22 with an empty HOME. `signoff/veetad.toml` ended
+SIGNOFF OPEN (every failure on the pending list) and `signoff/vt_core.toml` SIGNOFF PASS.
+vt_comp and vt_shaper are drawn as one core, vt_core (`doc/vt_core.png`), which every bench
+runs extracted from its layout; vt_bgcore, vt_dac, the level shifters and the kit buffers are
+schematics. Nothing here comes from the model, which is not built yet.
 Corners: tt is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with wcs passives and bipolars; fast is
-ff, 3.6 V, 105 C with bcs. Nothing here comes from the model, which is not built yet.
+ff, 3.6 V, 105 C with bcs.
 
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| VDDA current while converting (top) | <= 70 uA at tt | 23.1 uA | 20.0 uA | 28.0 uA |
-| mean of 16 codes against 15 (T + 50 C) / 165 K (top) | <= 0.5 LSB at tt, <= 1.0 LSB | 0.063 LSB | 0.097 LSB | 0.028 LSB |
-| codes of the 16 kept conversions (top) | | 8 5 8 8 5 ... (mean 7.06) | 1 1 0 1 ... (mean 0.81) | 15 14 14 ... (mean 14.06) |
-| largest V_CE of any npn13G2 while converting (top) | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
-| decide window after level shifting (top) | | 61.9 ns | 61.9 ns | 62.1 ns |
-| core start-up to within 1% (startup) | <= 20 us | 3.8 us | 8.6 us | 2.9 us |
-| largest V_CE during start-up, at -40 and 105 C (startup) | < 1.5 V | 0.79 V | 0.79 V | 0.79 V |
-| phase margin of the core loop (stab) | >= 45 deg | 51.5 deg | 51.1 deg | 52.2 deg |
-| full-scale residue error (shaper) | <= 0.05 LSB | 0.051 LSB | 0.067 LSB | 0.213 LSB |
-| full-scale residue error, 20 mismatch samples (shaper) | <= 0.05 LSB | worst 0.166 LSB, 16 outside | | |
-| decision on 1/16 LSB, slow corner at -40 / 105 C (comparator) | <= 60 ns | | 31.8 / 41.6 ns | |
-| trim word 0 / 31 against word 16 at 27 C (trim) | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic, steps 1.47 to 1.92 K | | |
+| figure (bench) | netlist | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| VDDA current while converting (top) | extracted core | <= 70 uA | 30.3 uA | | |
+| mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.31 LSB | 0.03 LSB | 0.53 LSB |
+| codes of the 16 kept conversions (top) | extracted core | | 7 7 8 7 8 7 7 8 ... (mean 7.31) | 1 1 1 1 ... 0 ... (mean 0.94) | 15 14 15 15 14 ... (mean 14.63) |
+| peak-to-peak of the residue trajectory (top) | extracted core | <= 1.25 LSB | 1.13 LSB | 0.94 LSB | 1.00 LSB |
+| largest V_CE of any npn13G2 while converting (top) | extracted core | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
+| decide window after level shifting (top) | extracted core | | 62.4 ns | 61.8 ns | 61.7 ns |
+| core start-up to within 1% (startup) | schematic | <= 20 us | 7.7 us | 12.8 us | 6.2 us |
+| largest V_CE during start-up, at -40 and 105 C (startup) | schematic | < 1.5 V | 0.79 V | 0.79 V | 0.79 V |
+| phase margin of the core loop (stab) | schematic | >= 45 deg | 51.5 deg | 51.1 deg | 52.2 deg |
+| full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.232 LSB | 0.184 LSB | 0.155 LSB |
+| full-scale residue error (shaper, `signoff sim --schematic`, 982db09) | schematic | <= 0.05 LSB | 0.034 LSB | | |
+| full-scale residue error, 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.281 LSB, all 20 outside | | |
+| residue error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | no figure | 0.294 LSB | 0.215 LSB |
+| residue left by the reset conversions from the VSS rail (holder) | extracted core | <= 0.5 LSB | no figure | 0.218 LSB | 0.306 LSB |
+| decision on 1/16 LSB, slow corner at -40 / 105 C (comparator) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
+| comparator offset, 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -0.77 to +0.65 LSB | | |
+| DAC INL, 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
+| trim word 0 / 31 against word 16 at 27 C (trim) | schematic | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic | | |
 
-The residue rows, the model's rows (resolution, inaccuracy, model agreement), the logic bench
-and the flow are open, each with its reason in `signoff/pending`. The residue error is limited by
-charge injection in the shaper's dynamic PMOS copier. The codes at 27 C run 8, 8, 5 rather than
-mostly 7, although their mean is right, because the holder's output jumps at the start of each
-tracking phase and has not settled at cycle 1's decision. Both are traced in
-`doc/design-notes.md`.
+The drawn core meets its own configuration: zero KLayout DRC errors, an LVS match, the
+comparator row on the extracted core alone (40.3 and 53.5 ns), and the planted layout fault (the
+bridge of the X sampler's hold node left out) is caught by LVS.
+
+The residue rows are open. On the schematic the shaper gives 0.034 LSB at tt, but the drawn core
+couples the fine copier's switch lines to its neighbours, and the extracted error is four to
+six times the limit; the holder bench then gives no figure at tt, because its residue no longer
+reaches the -1.5 LSB end of the range. `doc/design-notes.md` traces the cause and records three
+attempts. The top bench finishes at the three corners, but `make sweep` stops at some
+temperatures (review finding F10, open). The model's rows, the logic bench and the flow wait for
+the next step. Each open item has its reason in `signoff/pending`.
 
 ## Run time
 
-That CI run took 1043 s (17 min 23 s) on 8 cores, and its `signoff run` used
-130 CPU-minutes, against the plan's 120. A second CI run, after changes to comments and documents
-only, gave the same figures in 1244 s. Each ngspice run has one thread. The CPU time of each
-bench, summed over its runs, is taken from the start and end times of each run in that CI run:
+That CI run took 1243 s (20 min 43 s) on 8 cores. Each ngspice run has one thread. The time of
+each bench, summed over its runs, is taken from the start and end times of each run folder in that
+CI run, so runs that shared the machine count somewhat high:
 
-| bench | runs | CPU time |
+| bench | runs | time |
 |---|---|---|
-| top | 3 corners | 27.8 min (about 9 min a corner) |
-| shaper | 3 corners and 20 mismatch samples | 96.0 min (4 to 5 min a run) |
-| comparator | slow at -40 and 105 C | 4.4 min |
-| startup | 3 corners, each also at -40 and 105 C | 1.7 min |
-| stab | 3 corners | 0.2 min |
-| trim | tt | 0.4 min |
+| top | 3 corners | 34.5 min |
+| shaper | 3 corners and 20 mismatch samples | 36.6 min (1.5 to 1.7 min a run) |
+| holder | 3 corners | 9.9 min |
+| offset | 20 mismatch samples | 10.2 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 8.5 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 9.3 min |
+| dac | 20 mismatch samples | 6.1 min |
+| startup | 3 corners, each also at -40 and 105 C | 3.5 min |
+| stab | 3 corners | 0.4 min |
+| trim | tt | 0.7 min |
+| all benches | | 119.5 min |
 
-The 20-sample mismatch run of the shaper bench takes three quarters of the time, and is the
-first place to shorten.
+The whole sign-off stays under 25 minutes on 8 cores but uses about 120 CPU-minutes against
+review finding F4's 100; the extracted top and shaper runs take two thirds of it (`signoff_cost`
+in `signoff/pending`).
 
 ## Commands
 

@@ -316,7 +316,8 @@ signoff run is named. The residue error is the worse of the residues at codes 0 
   line and its dummy's cut their coupling from 2.3 to 0.5 fF and took ph2n off pfd: 0.23 LSB
   (0.09 at code 0). Two more changes, tried only as netlist edits, gained nothing: fine switch
   drivers three times wider (0.24 LSB), and the dummy driven one inverter after the switch
-  (0.24 LSB).
+  (0.24 LSB). Later netlist edits of 982db09 gave 0.28 LSB with 1.5 pF more on vswp and
+  0.23 LSB with the coupling of cg and cgn to pfr and pfd removed.
 - **What is left.** With the coupling of pfr and pfd to every other net removed the error is
   0.08 LSB at code 0 and 0.02 at code 15, and with all coupling removed 0.01 LSB. The rest comes
   from many couplings of 0.3 to 0.4 fF between the fine switch's gate lines and vswp, cg and cgn.

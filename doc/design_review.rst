@@ -186,7 +186,7 @@ figure.
      - A fine second copy step (a second PMOS copier, diode-connected alone in phf), sampler and
        fine switches driven with a reduced swing, reset samples for the samplers, and a sx
        precharge that waits for the fine switch to open.
-     - Rows ``residue`` and ``residue_mismatch``. Schematic: 0.034 LSB at tt (``signoff sim``).
+     - Rows ``residue`` and ``residue_mismatch``. Schematic: 0.034 LSB at tt (``signoff sim --schematic`` of the 982db09 circuit).
        Extracted: 0.232, 0.184 and 0.155 LSB at tt, slow and fast, and 0.281 LSB worst of 20 samples. Both rows are open: coupling in the drawn shaper, three attempts in
        ``doc/design-notes.md``.
    * - F3
@@ -200,7 +200,8 @@ figure.
      - The sign-off used 130 CPU-minutes, 96 of them in the shaper's mismatch run.
      - The reset cases left the shaper bench for the holder bench, and the shaper bench keeps
        two residues in 3.1 us.
-     - Shaper bench on the schematic: 1.3 CPU-minutes at tt. The whole sign-off: 20 min 43 s on 8 cores and about 120 CPU-minutes, so the CPU budget is open (``signoff_cost`` in ``signoff/pending``) (the
+     - Shaper bench on the schematic: 1.3 minutes at tt (``signoff sim --schematic`` of the 982db09
+       circuit, wall time on a shared machine). The whole sign-off: 20 min 43 s on 8 cores and about 120 CPU-minutes, so the CPU budget is open (``signoff_cost`` in ``signoff/pending``) (the
        ``README.md`` run-time table).
    * - F5
      - Benches fed VDDA with no source impedance, held the DAC bits at the rails, and the shaper

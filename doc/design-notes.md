@@ -115,8 +115,10 @@ changed since), and the comparator and shaper benches ran on 982db09 with vt_cor
 
 ## Temperature sweep (review finding F10)
 
-`make sweep` runs the top bench at tt from -40 to 105 C. Neither solver finishes every
-temperature yet, so F10 is open (`sweep` in `signoff/pending`).
+`make sweep` runs the top bench at tt from -40 to 105 C, with vt_core extracted from its layout
+and the other blocks as schematics. Neither solver finishes every temperature yet, so F10 is open
+(`sweep` in `signoff/pending`). The KLU column is a helper's `make sweep` on 60c4e50, the sparse
+column our `make sweep` on c6e2d1a.
 
 | temperature | KLU, 60c4e50 | sparse solver, c6e2d1a |
 |---|---|---|
@@ -318,6 +320,14 @@ signoff run is named. The residue error is the worse of the residues at codes 0 
   drivers three times wider (0.24 LSB), and the dummy driven one inverter after the switch
   (0.24 LSB). Later netlist edits of 982db09 gave 0.28 LSB with 1.5 pF more on vswp and
   0.23 LSB with the coupling of cg and cgn to pfr and pfd removed.
+- **The holder bench gave no figure at tt on the extracted core.** Its conversion 4 must take the
+  residue past -1.5 LSB, but the held residue of conversion 3 came back about 0.36 LSB high, so
+  it reached only -1.14 LSB and the bench refused to judge a narrower range (signoff run of
+  982db09, and both CI runs). The cause is the extracted offset above, and rows residue_range and
+  residue_reset stay pending with the slow and fast figures.
+- **Short decoupling spines first broke LVS.** Limiting every island spine to the bias field cut
+  eight lines (vmo, vbo, vhc and others) whose only spine was the island. An island now stays in
+  the field only when its line has spines of its own.
 - **What is left.** With the coupling of pfr and pfd to every other net removed the error is
   0.08 LSB at code 0 and 0.02 at code 15, and with all coupling removed 0.01 LSB. The rest comes
   from many couplings of 0.3 to 0.4 fF between the fine switch's gate lines and vswp, cg and cgn.

@@ -131,6 +131,8 @@ set stepna = $&step
 set isarua = $&isar0
 
 * DECISIONS OF BOTH SIGNS
+* The largest time step is 0.2 ns (the fourth tran argument). At 0.05 ns the run took twice
+* as long and the decision time moved by 0.04 ns.
 set worst = 0
 set ixmax = 0
 set ixmin = 10
@@ -138,7 +140,7 @@ foreach sign 1 0
   alterparam pos = $sign
   alterparam tb = 62.5e-9
   reset
-  tran 0.05n 500n
+  tran 0.05n 500n 0 0.2n
   let half = v(vdda)[0] / 2
   let way = 2 * $sign - 1
   let split = way * (v(xcore.xcomp.a) - v(xcore.xcomp.b))
@@ -170,7 +172,7 @@ foreach sign 1 0
     let tbnext = 62.5e-9 + tnode - tphb
     alterparam tb = $&tbnext
     reset
-    tran 0.05n 500n
+    tran 0.05n 500n 0 0.2n
     let half = v(vdda)[0] / 2
     let way = 2 * $sign - 1
     let qside = way * (v(q) - half)

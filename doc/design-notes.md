@@ -79,6 +79,19 @@ the repository.
   current at the end of a 20 ns transient, and fails the run when no current in the expected
   range was read. Before, a failed `op` left the step undefined and the guard passed.
 
+- **Ideal capacitors in the holder and shaper benches.** Cw1 and Cw2 (20 fF on the ix and isar
+  wires) are the same wire-load estimates that `spice/veetad.spice` puts on the wiring between
+  vt_bgcore, vt_dac and vt_core, which has no layout yet. They stand for wire, not for a
+  capacitor that will be drawn, so they stay ideal until the macro is drawn and extracted. The
+  5 fF on cmp in the top and levels benches is the estimate of the wire to the logic.
+
+- **The comparator bench spent half its time on a 0.05 ns step (review finding F4).** ngspice
+  takes the print step as the largest time step when no other is given, so every 500 ns
+  transient took at least 10,000 steps of the whole core. The decision runs now give 0.2 ns as
+  the largest step. Our `signoff sim` of the bench at tt (-40 and 105 C, vt_core extracted,
+  ba9a799 with that change) took 4.4 instead of 9.8 CPU-minutes, and the decision times moved
+  from 37.35 and 51.49 ns to 37.30 and 51.47 ns.
+
 ## Corner crossings (review finding F7)
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply,
@@ -287,6 +300,10 @@ column our `make sweep` on c6e2d1a.
      made it worse.
   The next candidate is a fine second sampling step for both samplers (as the copier has), which
   needs a fine phase after ph1 in RES.
+- **Unit lines are kit devices with `m`, whose copies share one mismatch draw.** That is right for
+  a line whose units are all in parallel. The kit's mismatch model (`sg13g2_moshv_mod_mismatch.lib`) divides the threshold and mobility sigma by
+  sqrt(m W L), so one instance with `m = 8` scatters as eight parallel units together. The drawn
+  core has every unit as its own device, which the extracted runs use.
 
 ## vt_core drawn and extracted
 

@@ -1154,25 +1154,30 @@ row memory {VDDA hs os pi fi hi oi} {gp gf gh} [list \
     [list at $xp] {XMP pcopier {VDDA gp pi VDDA}} \
 ]
 set gate_y [lindex $pieces(memory.g,gf) 0 0]
-# The fine switch and its dummy are driven from vswp by the inverters at the
-# right-hand end of this row. Each of their edges dumps the charge of pfr and
-# pfd into vswp, so these two nets must stay short: with 40 fF of wiring each
-# they held vswp 0.75 V above its level in the schematic.
 # Supply tracks part pfr from pfd in both channels. Side by side they shared 2.3 fF,
 # and ph2n lay beside pfd, which left 5 mV on gf as the fine switch opened.
-row switches {VDDA VSS vswp pfr VSS pfd VDDA pd h VDDA gh gf gp} {cgn cg pfr VDDA pfd VDDA ph2n ph2 pf pfn} [list \
+row switches {VDDA VSS - - VSS - VDDA pd h VDDA gh gf gp} {cgn cg pfr VDDA pfd VDDA ph2n ph2} [list \
     [list at [expr {$xh - 415}]] {XSHG pnarrow {h ph2n gh VDDA}} \
     [list at [expr {$xh + 2165}]] {XDHG pdummy {gh ph2 gh VDDA}} \
     [list at [expr {$xf - 415}]] {XSFG pnarrow {pd pfr gf VDDA}} \
     [list at [expr {$xf + 2165}]] {XDFG pdummy {gf pfd gf VDDA}} \
     [list at [expr {$xp + 415}]] {XSPG plogic {gp cgn pd VDDA}} \
     [list at [expr {$xp + 2965}]] {XDPG pnarrow {gp cg gp VDDA}} \
-    {at 11615} {XFR2 plogic {pfr pf VDDA VDDA}} \
-    {at 14165} {XFR4 plogic {pfd pfn VDDA VDDA}} \
-    {at 19400} {XFR1 nwide {pfr pf vswp VSS}} \
-    {at 21950} {XFR3 nwide {pfd pfn vswp VSS}} \
 ]
 set copier_top $row_top
+
+# The fine switch and its dummy are driven from vswp by the inverters in the row
+# above them, left of the coarse copier. Their gate lines swing by 2 V as the fine
+# switch opens, after the coarse copier has stopped, so any coupling into gp stays
+# in the copy: 0.05 fF more from pfr than from pfd cost 0.2 LSB when the drivers sat
+# beyond the coarse switch. The drive edges also dump the charge of pfr and pfd into
+# vswp, so both lines stay short.
+row drive {VDDA VSS vswp VDDA pfr VSS pfd VDDA} {VDDA pf VDDA pfn VDDA} {
+    {at -9000} {XFR2 plogic {VDDA pf pfr VDDA}}
+    {at -6450} {XFR4 plogic {VDDA pfn pfd VDDA}}
+    {at -1200} {XFR3 nwide {vswp pfn pfd VSS}}
+    {at 1350} {XFR1 nwide {vswp pf pfr VSS}}
+}
 
 # Instance, W, L, island (the gate spine), line and side of the island.
 set copier_caps [list \

@@ -1167,16 +1167,17 @@ row switches {VDDA VSS - - VSS - VDDA pd h VDDA gh gf gp} {cgn cg pfr VDDA pfd V
 set copier_top $row_top
 
 # The fine switch and its dummy are driven from vswp by the inverters in the row
-# above them, left of the coarse copier. Their gate lines swing by 2 V as the fine
-# switch opens, after the coarse copier has stopped, so any coupling into gp stays
-# in the copy: 0.05 fF more from pfr than from pfd cost 0.2 LSB when the drivers sat
-# beyond the coarse switch. The drive edges also dump the charge of pfr and pfd into
-# vswp, so both lines stay short.
+# above them. Their gate lines swing by 2 V as the fine switch opens, after the coarse
+# copier has stopped, so any coupling into gp stays in the copy: 0.05 fF more from pfr
+# than from pfd cost 0.2 LSB when the drivers sat beyond the coarse switch. They must
+# also keep away from the pd spine, which kicks gf while the switch is still closing:
+# beside it, pfr and pfd added 0.6 fF to pd and 0.25 LSB. Their spines stand over the
+# fine switch's dummy and the drivers follow to the right.
 row drive {VDDA VSS vswp VDDA pfr VSS pfd VDDA} {VDDA pf VDDA pfn VDDA} {
-    {at -9000} {XFR2 plogic {VDDA pf pfr VDDA}}
-    {at -6450} {XFR4 plogic {VDDA pfn pfd VDDA}}
-    {at -1200} {XFR3 nwide {vswp pfn pfd VSS}}
-    {at 1350} {XFR1 nwide {vswp pf pfr VSS}}
+    {at 4400} {XFR3 nwide {pfd pfn vswp VSS}}
+    {at 6950} {XFR1 nwide {pfr pf vswp VSS}}
+    {at 12200} {XFR2 plogic {pfr pf VDDA VDDA}}
+    {at 14750} {XFR4 plogic {pfd pfn VDDA VDDA}}
 }
 
 # Instance, W, L, island (the gate spine), line and side of the island.
@@ -1317,6 +1318,10 @@ foreach cap $field {
     lassign $cap instance w cx cy line supply
     capacitor $instance $w $w $cx $cy $line $supply
 }
+
+# fine switch drive, over the dummy and clear of the pd spine
+spine pfd [expr {$xf + 2165}]
+spine pfr [expr {$xf + 3400}]
 
 # Only the memory-to-cascode links and the fine switch drive may cross the
 # copier and sampler area.

@@ -1043,7 +1043,6 @@ auto_row logic_n1 {
     {XCG7  nlogic {cg cgn VSS VSS}}
     {XFO1  nlogic {pfn cg VSS VSS}}
     {XFO2  nlogic {pfn phf VSS VSS}}
-    {XFO5  nlogic {pf pfn VSS VSS}}
     {XLA4  nlogic {qa ph1 VSS VSS}}
     {XLA5  nlogic {qa ph2 VSS VSS}}
     {XLA6  nlogic {qa qan VSS VSS}}
@@ -1084,7 +1083,6 @@ auto_row logic_p1 {
     {XCG8  plogic {cg cgn VDDA VDDA}}
     {XFO3  plogic {pfn cg fo1 VDDA}}
     {XFO4  plogic {fo1 phf VDDA VDDA}}
-    {XFO6  plogic {pf pfn VDDA VDDA}}
     {XLA1  plogic {qa1 ph1 VDDA VDDA}}
     {XLA2  plogic {qa2 ph2 qa1 VDDA}}
     {XLA3  plogic {qa qan qa2 VDDA}}
@@ -1176,8 +1174,10 @@ set copier_top $row_top
 row drive {VDDA VSS vswp VDDA pfr VSS pfd VDDA} {VDDA pf VDDA pfn VDDA} {
     {at 4400} {XFR3 nwide {pfd pfn vswp VSS}}
     {at 6950} {XFR1 nwide {pfr pf vswp VSS}}
-    {at 12200} {XFR2 plogic {pfr pf VDDA VDDA}}
-    {at 14750} {XFR4 plogic {pfd pfn VDDA VDDA}}
+    {at 9500} {XFO5 nlogic {^pf pfn VSS VSS}}
+    {at 14750} {XFO6 plogic {^pf pfn VDDA VDDA}}
+    {at 17300} {XFR2 plogic {pfr pf VDDA VDDA}}
+    {at 19850} {XFR4 plogic {pfd pfn VDDA VDDA}}
 }
 
 # Instance, W, L, island (the gate spine), line and side of the island.

@@ -1154,7 +1154,7 @@ row memory {VDDA hs os pi fi hi oi} {gp gf gh} [list \
 set gate_y [lindex $pieces(memory.g,gf) 0 0]
 # Supply tracks part pfr from pfd in both channels. Side by side they shared 2.3 fF,
 # and ph2n lay beside pfd, which left 5 mV on gf as the fine switch opened.
-row switches {VDDA VSS - - VSS - VDDA pd h VDDA gh gf gp} {cgn cg pfr VDDA pfd VDDA ph2n ph2} [list \
+row switches {VDDA gf gp gh VDDA VSS VDDA pd h VDDA} {cgn cg pfr VDDA pfd VDDA ph2n ph2} [list \
     [list at [expr {$xh - 415}]] {XSHG pnarrow {h ph2n gh VDDA}} \
     [list at [expr {$xh + 2165}]] {XDHG pdummy {gh ph2 gh VDDA}} \
     [list at [expr {$xf - 415}]] {XSFG pnarrow {pd pfr gf VDDA}} \

@@ -1258,7 +1258,7 @@ foreach {net x} {sx -17500 ssar 17500} {
 spine_exit phs 56000 $exit_y
 spine_exit pha 57000 $exit_y
 spine_exit phsn 58000 $exit_y
-spine_exit ibias -56000 $exit_y
+spine_exit ibias -66000 $exit_y
 
 foreach x [list -$hold_x $hold_x] {limited_spine VSS $x $sampler_bottom $exit_y}
 set lower [list [lindex $pieces(sampler_n.g,gx) 0 0] [lindex $pieces(quad_low.g,gx) 0 0]]
@@ -1348,6 +1348,9 @@ array set shaper_pins [array get pin_shape]
 # shared phases come down far out on the right and the bias far out on the
 # left: at 5 um from sx or ssar over the comparator's height they added 1 fF
 # to one of them only.
+# The bias comes down left of the logic's outer spines, so that none of their
+# tracks crosses it: cgn, pren and ph2 put 2.2 fF on ibias and 0.025 LSB on the
+# residue when it came down among them.
 begin_cell vt_core
 box values 0 0 0 0
 getcell vt_comp child 0 0 parent 0 0
@@ -1361,7 +1364,7 @@ foreach {net x} {VSS -16000 VSS 16000 VDDA -15500 VDDA 15500} {
     lassign $comparator_pins($net) layer sx1 y1
     rect m4 [expr {$x - 100}] -3000 [expr {$x + 100}] [expr {$y1 + 300}]
 }
-foreach {net x} {sx -17500 ssar 17500 phs 56000 pha 57000 phsn 58000 vbp -56000} {
+foreach {net x} {sx -17500 ssar 17500 phs 56000 pha 57000 phsn 58000 vbp -66000} {
     lassign $comparator_pins($net) layer x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
     rect m3 [expr {min($x1, $x - 150)}] $y1 [expr {max($x2, $x + 150)}] $y2

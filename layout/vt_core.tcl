@@ -1138,7 +1138,7 @@ set xh -10500
 set xo [expr {$xh - 3100}]
 set xf 1500
 set xp 6100
-row cascodes {VDDA VSS api - o h pd pi fi hi oi} {vnc vpc vph vmo -} [list \
+row cascodes {VDDA VSS api VSS o h pd pi fi hi oi} {vnc vpc vph vmo -} [list \
     [list at $xo] {XMOC pmemory {oi vmo o VDDA}} \
     [list at $xh] {XMHC pmemory {hi vph h VDDA}} \
     [list at $xf] {XMFC pmemory {fi vpc pd VDDA}} \
@@ -1318,6 +1318,10 @@ foreach cap $field {
     lassign $cap instance w cx cy line supply
     capacitor $instance $w $w $cx $cy $line $supply
 }
+
+# The copier offset line api keeps clear of the holder and output sources, hs and os,
+# beside the copier offset cascode.
+spine api 13900
 
 # fine switch drive, over the dummy and clear of the pd spine
 spine pfd [expr {$xf + 2165}]

@@ -1152,8 +1152,9 @@ row memory {VDDA hs os pi fi hi oi} {gp gf gh} [list \
     [list at $xp] {XMP pcopier {VDDA gp pi VDDA}} \
 ]
 set gate_y [lindex $pieces(memory.g,gf) 0 0]
-# Supply tracks part pfr from pfd in both channels. Side by side they shared 2.3 fF,
-# and ph2n lay beside pfd, which left 5 mV on gf as the fine switch opened.
+# A supply track parts pfr from pfd. Side by side they shared 2.3 fF, and ph2n lay
+# beside pfd, which left 5 mV on gf as the fine switch opened. The gate node tracks
+# lie next to the row, so that their stubs run only briefly beside those of pd.
 row switches {VDDA gf gp gh VDDA VSS VDDA pd h VDDA} {cgn cg pfr VDDA pfd VDDA ph2n ph2} [list \
     [list at [expr {$xh - 415}]] {XSHG pnarrow {h ph2n gh VDDA}} \
     [list at [expr {$xh + 2165}]] {XDHG pdummy {gh ph2 gh VDDA}} \
@@ -1165,12 +1166,12 @@ row switches {VDDA gf gp gh VDDA VSS VDDA pd h VDDA} {cgn cg pfr VDDA pfd VDDA p
 set copier_top $row_top
 
 # The fine switch and its dummy are driven from vswp by the inverters in the row
-# above them. Their gate lines swing by 2 V as the fine switch opens, after the coarse
-# copier has stopped, so any coupling into gp stays in the copy: 0.05 fF more from pfr
-# than from pfd cost 0.2 LSB when the drivers sat beyond the coarse switch. They must
-# also keep away from the pd spine, which kicks gf while the switch is still closing:
-# beside it, pfr and pfd added 0.6 fF to pd and 0.25 LSB. Their spines stand over the
-# fine switch's dummy and the drivers follow to the right.
+# above them, with the inverter for pf. Their gate lines swing by 3 V as the fine
+# switch opens, after the coarse copier has stopped, so any coupling into gp stays in
+# the copy: 0.05 fF more from pfr than from pfd cost 0.2 LSB when the drivers sat
+# beyond the coarse switch. They also keep away from the pd spine, which kicks gf while
+# the switch is still closing: beside it, pfr and pfd put 0.6 fF on pd and 0.2 LSB on
+# the residue. Their spines stand over the dummy, and the drivers follow to the right.
 row drive {VDDA VSS vswp VDDA pfr VSS pfd VDDA} {VDDA pf VDDA pfn VDDA} {
     {at 4400} {XFR3 nwide {pfd pfn vswp VSS}}
     {at 6950} {XFR1 nwide {pfr pf vswp VSS}}
@@ -1258,6 +1259,9 @@ foreach {net x} {sx -17500 ssar 17500} {
 spine_exit phs 56000 $exit_y
 spine_exit pha 57000 $exit_y
 spine_exit phsn 58000 $exit_y
+# The bias comes down left of the logic's outer spines, so that no logic track
+# crosses it. Among them, cgn, pren and ph2 put 2.2 fF on ibias and 0.025 LSB on
+# the residue.
 spine_exit ibias -66000 $exit_y
 
 foreach x [list -$hold_x $hold_x] {limited_spine VSS $x $sampler_bottom $exit_y}
@@ -1319,8 +1323,9 @@ foreach cap $field {
     capacitor $instance $w $w $cx $cy $line $supply
 }
 
-# The copier offset line api keeps clear of the holder and output sources, hs and os,
-# beside the copier offset cascode.
+# The copier offset line api has a spine of its own beside XAPC, and a VSS track parts
+# it from o. With its spine beside those of hs and os it shared 9.5 fF with hs, and
+# with its track under the holder 1.3 fF with o, which together cost 0.07 LSB.
 spine api 13900
 
 # fine switch drive, over the dummy and clear of the pd spine
@@ -1352,9 +1357,6 @@ array set shaper_pins [array get pin_shape]
 # shared phases come down far out on the right and the bias far out on the
 # left: at 5 um from sx or ssar over the comparator's height they added 1 fF
 # to one of them only.
-# The bias comes down left of the logic's outer spines, so that none of their
-# tracks crosses it: cgn, pren and ph2 put 2.2 fF on ibias and 0.025 LSB on the
-# residue when it came down among them.
 begin_cell vt_core
 box values 0 0 0 0
 getcell vt_comp child 0 0 parent 0 0

@@ -1043,7 +1043,6 @@ auto_row logic_n1 {
     {XCG7  nlogic {cg cgn VSS VSS}}
     {XFO1  nlogic {pfn cg VSS VSS}}
     {XFO2  nlogic {pfn phf VSS VSS}}
-    {XFO5  nlogic {pf pfn VSS VSS}}
     {XLA4  nlogic {qa ph1 VSS VSS}}
     {XLA5  nlogic {qa ph2 VSS VSS}}
     {XLA6  nlogic {qa qan VSS VSS}}
@@ -1084,7 +1083,6 @@ auto_row logic_p1 {
     {XCG8  plogic {cg cgn VDDA VDDA}}
     {XFO3  plogic {pfn cg fo1 VDDA}}
     {XFO4  plogic {fo1 phf VDDA VDDA}}
-    {XFO6  plogic {pf pfn VDDA VDDA}}
     {XLA1  plogic {qa1 ph1 VDDA VDDA}}
     {XLA2  plogic {qa2 ph2 qa1 VDDA}}
     {XLA3  plogic {qa qan qa2 VDDA}}
@@ -1140,7 +1138,7 @@ set xh -10500
 set xo [expr {$xh - 3100}]
 set xf 1500
 set xp 6100
-row cascodes {VDDA VSS api - o h pd pi fi hi oi} {vnc vpc vph vmo -} [list \
+row cascodes {VDDA VSS api VSS o h pd pi fi hi oi} {vnc vpc vph vmo -} [list \
     [list at $xo] {XMOC pmemory {oi vmo o VDDA}} \
     [list at $xh] {XMHC pmemory {hi vph h VDDA}} \
     [list at $xf] {XMFC pmemory {fi vpc pd VDDA}} \
@@ -1154,25 +1152,34 @@ row memory {VDDA hs os pi fi hi oi} {gp gf gh} [list \
     [list at $xp] {XMP pcopier {VDDA gp pi VDDA}} \
 ]
 set gate_y [lindex $pieces(memory.g,gf) 0 0]
-# The fine switch and its dummy are driven from vswp by the inverters at the
-# right-hand end of this row. Each of their edges dumps the charge of pfr and
-# pfd into vswp, so these two nets must stay short: with 40 fF of wiring each
-# they held vswp 0.75 V above its level in the schematic.
-# Supply tracks part pfr from pfd in both channels. Side by side they shared 2.3 fF,
-# and ph2n lay beside pfd, which left 5 mV on gf as the fine switch opened.
-row switches {VDDA VSS vswp pfr VSS pfd VDDA pd h VDDA gh gf gp} {cgn cg pfr VDDA pfd VDDA ph2n ph2 pf pfn} [list \
+# A supply track parts pfr from pfd. Side by side they shared 2.3 fF, and ph2n lay
+# beside pfd, which left 5 mV on gf as the fine switch opened. The gate node tracks
+# lie next to the row, so that their stubs run only briefly beside those of pd.
+row switches {VDDA gf gp gh VDDA VSS VDDA pd h VDDA} {cgn cg pfr VDDA pfd VDDA ph2n ph2} [list \
     [list at [expr {$xh - 415}]] {XSHG pnarrow {h ph2n gh VDDA}} \
     [list at [expr {$xh + 2165}]] {XDHG pdummy {gh ph2 gh VDDA}} \
     [list at [expr {$xf - 415}]] {XSFG pnarrow {pd pfr gf VDDA}} \
     [list at [expr {$xf + 2165}]] {XDFG pdummy {gf pfd gf VDDA}} \
     [list at [expr {$xp + 415}]] {XSPG plogic {gp cgn pd VDDA}} \
     [list at [expr {$xp + 2965}]] {XDPG pnarrow {gp cg gp VDDA}} \
-    {at 11615} {XFR2 plogic {pfr pf VDDA VDDA}} \
-    {at 14165} {XFR4 plogic {pfd pfn VDDA VDDA}} \
-    {at 19400} {XFR1 nwide {pfr pf vswp VSS}} \
-    {at 21950} {XFR3 nwide {pfd pfn vswp VSS}} \
 ]
 set copier_top $row_top
+
+# The fine switch and its dummy are driven from vswp by the inverters in the row
+# above them, with the inverter for pf. Their gate lines swing by 3 V as the fine
+# switch opens, after the coarse copier has stopped, so any coupling into gp stays in
+# the copy: 0.05 fF more from pfr than from pfd cost 0.2 LSB when the drivers sat
+# beyond the coarse switch. They also keep away from the pd spine, which kicks gf while
+# the switch is still closing: beside it, pfr and pfd put 0.6 fF on pd and 0.2 LSB on
+# the residue. Their spines stand over the dummy, and the drivers follow to the right.
+row drive {VDDA VSS vswp VDDA pfr VSS pfd VDDA} {VDDA pf VDDA pfn VDDA} {
+    {at 4400} {XFR3 nwide {pfd pfn vswp VSS}}
+    {at 6950} {XFR1 nwide {pfr pf vswp VSS}}
+    {at 9500} {XFO5 nlogic {^pf pfn VSS VSS}}
+    {at 14750} {XFO6 plogic {^pf pfn VDDA VDDA}}
+    {at 17300} {XFR2 plogic {pfr pf VDDA VDDA}}
+    {at 19850} {XFR4 plogic {pfd pfn VDDA VDDA}}
+}
 
 # Instance, W, L, island (the gate spine), line and side of the island.
 set copier_caps [list \
@@ -1252,7 +1259,10 @@ foreach {net x} {sx -17500 ssar 17500} {
 spine_exit phs 56000 $exit_y
 spine_exit pha 57000 $exit_y
 spine_exit phsn 58000 $exit_y
-spine_exit ibias -56000 $exit_y
+# The bias comes down left of the logic's outer spines, so that no logic track
+# crosses it. Among them, cgn, pren and ph2 put 2.2 fF on ibias and 0.025 LSB on
+# the residue.
+spine_exit ibias -66000 $exit_y
 
 foreach x [list -$hold_x $hold_x] {limited_spine VSS $x $sampler_bottom $exit_y}
 set lower [list [lindex $pieces(sampler_n.g,gx) 0 0] [lindex $pieces(quad_low.g,gx) 0 0]]
@@ -1313,6 +1323,15 @@ foreach cap $field {
     capacitor $instance $w $w $cx $cy $line $supply
 }
 
+# The copier offset line api has a spine of its own beside XAPC, and a VSS track parts
+# it from o. With its spine beside those of hs and os it shared 9.5 fF with hs, and
+# with its track under the holder 1.3 fF with o, which together cost 0.07 LSB.
+spine api 13900
+
+# fine switch drive, over the dummy and clear of the pd spine
+spine pfd [expr {$xf + 2165}]
+spine pfr [expr {$xf + 3400}]
+
 # Only the memory-to-cascode links and the fine switch drive may cross the
 # copier and sampler area.
 keep_out -29800 $copier_low 32300 $exit_y {pi fi hi oi pfr pfd}
@@ -1351,7 +1370,7 @@ foreach {net x} {VSS -16000 VSS 16000 VDDA -15500 VDDA 15500} {
     lassign $comparator_pins($net) layer sx1 y1
     rect m4 [expr {$x - 100}] -3000 [expr {$x + 100}] [expr {$y1 + 300}]
 }
-foreach {net x} {sx -17500 ssar 17500 phs 56000 pha 57000 phsn 58000 vbp -56000} {
+foreach {net x} {sx -17500 ssar 17500 phs 56000 pha 57000 phsn 58000 vbp -66000} {
     lassign $comparator_pins($net) layer x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
     rect m3 [expr {min($x1, $x - 150)}] $y1 [expr {max($x2, $x + 150)}] $y2

@@ -7,9 +7,6 @@ Veetad whole circuit: conversions at the corner temperature
 * Codes need currents to about 1 nA in 2 uA, so reltol 1e-3 serves here and halves the run time.
 * The switched-current hold nodes float at the operating point while every phase is low.
 * 1 Tohm from each node to ground gives them a path; it leaks about 1 pA a node.
-* Whether a Newton step converges on a logic edge depends on the linear solver (timestep too
-* small, reported in Q1 while vt_bgcore is still), and no circuit cause has been found. KLU
-* passes the three corners; the sparse solver failed more temperatures of make sweep.
 .option reltol=1e-3 rshunt=1e12 klu
 
 .param tw4=1 tw3=0 tw2=0 tw1=0 tw0=0
@@ -27,6 +24,11 @@ XRdd vddl_src vddl 0 rppd w=10u l=0.5u
 aclk lo clk osc64
 .model osc64 d_osc cntl_array=[-1 1] freq_array=[64e6 64e6] duty_cycle=0.5 init_phase=180
 + rise_delay=10p fall_delay=10p
+* Runs stopped now and then with "timestep too small" (reported in Q1 of vt_bgcore) a
+* nanosecond or two after a rising clock edge, where the co-simulated logic runs, with either
+* solver, gear or trapezoidal integration and reltol 1e-3 or 1e-4. Vbkpt drives nothing; it
+* only puts an analog breakpoint on every rising edge, so no step spans one.
+Vbkpt bkpt 0 pulse(0 1 10p 1p 1p 15.623n 15.625n)
 Vrst rst_src 0 pwl(0 0 100n 0 100.3n {vlogic})
 Xrst rsta rst_src vddl 0 sg13g2_buf_2
 Vlo lo 0 0

@@ -91,8 +91,8 @@ XSQS qss qsn ssar VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XDQS qss qs VSS VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 
 * SAMPLER SWITCH DRIVE
-* The sampler switches swing only to vsw, three NMOS diodes above VSS, so their
-* channel charge and its mismatch between the two samplers fall about threefold.
+* The sampler switches swing only to vsw, three NMOS diodes above VSS (2.4 V at tt), so
+* their channel charge and its mismatch between the two samplers fall about twofold.
 XPW vsw vbpf VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=2
 XW1 vsw vsw w1 VSS sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; a switch-like device with the switch's body effect
 XW2 w1 w1 w2 VSS sg13_hv_nmos w=1u l=5u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; two sampler-like diodes
@@ -151,8 +151,9 @@ XFO3 pfn cg fo1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XFO4 fo1 phf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XFO5 pf pfn VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XFO6 pf pfn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-* The fine switch and its dummy swing down only to vswp, three PMOS diodes below VDDA,
-* which cuts their channel charge about threefold.
+* The fine switch and its dummy swing down to vswp, meant to sit three PMOS diodes below
+* VDDA. The bodies of XV2 and XV3 sit on VDDA, so the stack cannot carry XNV's current and
+* vswp rests near 0.15 V at tt: the swing is hardly reduced.
 XFR1 pfr pf vswp VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XFR2 pfr pf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XFR3 pfd pfn vswp VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u

@@ -92,6 +92,19 @@ the repository.
   ba9a799 with that change) took 4.4 instead of 9.8 CPU-minutes, and the decision times moved
   from 37.35 and 51.49 ns to 37.30 and 51.47 ns.
 
+- **The sign-off costs more than 100 CPU-minutes (review finding F4).** The extracted top and
+  shaper benches take most of it. What we tried, each in our own `signoff sim` runs at tt on
+  ba9a799 with vt_core extracted:
+  1. The comparator benches' largest step (above): 9.8 to 4.4 CPU-minutes for two runs. Kept.
+  2. Trapezoidal integration in the shaper bench: 1.37 instead of 1.84 CPU-minutes, but the
+     extracted error moved from 0.2321 to 0.2375 LSB, and at reltol 1e-5, where it came back to
+     0.2340 LSB, the run took as long as with gear. On the schematic both methods gave 0.0344 LSB.
+     Not kept.
+  3. A largest step of 10 ns in the shaper bench (1.79 CPU-minutes, 0.2466 LSB) and of 0.5 and
+     1 ns in the offset bench (2 samples, 1.33 against 1.38 CPU-minutes). Neither saved time.
+  The breakpoints that let the top bench finish every temperature (temperature sweep, below) cost
+  it about a third more, so the budget stays open (`signoff_cost` in `signoff/pending`).
+
 ## Corner crossings (review finding F7)
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply,
@@ -234,7 +247,7 @@ column our `make sweep` on c6e2d1a.
 - **A second, fine copy step took up the copier's charge (review finding F2).** A fine PMOS
   copier (2u/1u with 100 fF) is diode-connected beside the coarse copier (14u/1u with 280 fF) in
   php and alone in phf, so it takes up the coarse copier's switch charge from its own level, and
-  its own switch (0.3u with a 0.15u dummy, swinging down only to vswp) is four times smaller. To
+  its own switch (0.3u with a 0.15u dummy) is four times smaller. To
   make room, RES has 17 ticks and cycle 4 has 15, so a conversion stays 80 ticks: ph1 ticks 1 to
   5, php 7 to 9, phf 10 to 14, ph2 from 16. Shaper bench, schematic, `signoff sim` at each corner:
   0.017, 0.022 and 0.020 LSB at tt, slow and fast.
@@ -337,6 +350,39 @@ signoff run is named. The residue error is the worse of the residues at codes 0 
   drivers three times wider (0.24 LSB), and the dummy driven one inverter after the switch
   (0.24 LSB). Later netlist edits of 982db09 gave 0.28 LSB with 1.5 pF more on vswp and
   0.23 LSB with the coupling of cg and cgn to pfr and pfd removed.
+- **What attempt 3 left** (982db09). With the coupling of pfr and pfd to every other net removed
+  the error was 0.08 LSB at code 0 and 0.02 at code 15, and with all coupling removed 0.01 LSB.
+  We took many couplings of 0.3 to 0.4 fF between the fine switch's gate lines and vswp, cg and
+  cgn for the rest, and vswp sat 0.17 V above its schematic level in the extracted core.
+- **Attempt 4: the fine switch drive in a row of its own** (1d032eb). Netlist edits of ba9a799
+  showed that most of the 0.23 LSB came from 0.12 fF between the fine switch's gate lines and
+  gp, not from vswp (removing every coupling of vswp changed nothing). The drivers sat beyond the
+  coarse switch, so pfr and pfd both ran over it, and pfr coupled 0.05 fF more than pfd. Nothing
+  corrects gp after phf. Without those two capacitors the error was -0.11 LSB at code 0 and 0.00
+  at code 15. XFR1 to XFR4 and the pf inverter now sit in a row above the switches, right of the
+  fine switch, with the spines of pfr and pfd over the dummy, so neither line passes the coarse
+  switch (0.000 and 0.006 fF to gp) or the pd spine. A first placement beside the pd spine gave
+  them 0.6 fF to pd and cost about 0.2 LSB. Three smaller couplings went as well: the cgn, pren
+  and ph2 tracks crossed ibias (2.2 fF), and api ran beside hs (9.5 fF) and o (1.3 fF). The bias
+  now leaves left of the logic's outer spines, and api has its own spine beside XAPC with a VSS
+  track between it and o. Shaper bench on the extracted core (`signoff sim ... shaper --samples 0`
+  of 1d032eb): 0.121 LSB at tt (-0.121 at code 0, -0.065 at code 15), 0.239 at slow and 0.085 at
+  fast, against 0.232, 0.184 and 0.155 before. The error changed sign, and slow got worse.
+- **What the drawn core still leaves.** Without any coupling capacitor the extracted core of
+  1d032eb gives -0.015 and -0.004 LSB, and without the couplings of gf, gp, pd, pi and fi -0.030
+  and -0.003 LSB. Most of the rest is the imbalance of the gate lines at the hold nodes: pfd puts
+  0.019 fF on gf against 0.0097 fF from pfr, and 0.006 fF on gp, worth 0.04 to 0.05 LSB. The
+  dummy has gf on both sides of its gate contact and the switch on one side only, so the kit's
+  device cells alone give pfd the larger share. The figure also moves with the delay between the
+  edges of pfd and pfr: with the wiring of pf and pfn removed it fell by a further 0.04 to 0.05
+  LSB, which is why slow, with slower edges, moved the other way. A fix needs gate lines that
+  couple equally into gf and gp whatever their edge timing.
+- **The fine switch drive is hardly reduced.** vswp was meant to sit three PMOS diodes below
+  VDDA, but the bodies of XV2 and XV3 sit on VDDA, so the stack cannot carry XNV's 2 LSB and vswp
+  rests near 0.15 V at tt on the schematic (0.3 V in the extracted core), read from an operating
+  point of the shaper bench. The fine switch therefore swings almost rail to rail. The schematic
+  still meets row residue with it (0.034 LSB). A drive with its own well for each diode, or fewer
+  diodes, is left for the next layout of the fine switch.
 - **The holder bench gave no figure at tt on the extracted core.** Its conversion 4 must take the
   residue past -1.5 LSB, but the held residue of conversion 3 came back about 0.36 LSB high, so
   it reached only -1.14 LSB and the bench refused to judge a narrower range (signoff run of
@@ -345,12 +391,6 @@ signoff run is named. The residue error is the worse of the residues at codes 0 
 - **Short decoupling spines first broke LVS.** Limiting every island spine to the bias field cut
   eight lines (vmo, vbo, vhc and others) whose only spine was the island. An island now stays in
   the field only when its line has spines of its own.
-- **What is left.** With the coupling of pfr and pfd to every other net removed the error is
-  0.08 LSB at code 0 and 0.02 at code 15, and with all coupling removed 0.01 LSB. The rest comes
-  from many couplings of 0.3 to 0.4 fF between the fine switch's gate lines and vswp, cg and cgn.
-  vswp, the low level of the fine switch drive, sits 0.17 V above its schematic level in the
-  extracted core, because the switch and dummy lines pump it. The next step is a layout in which
-  the fine switch, its dummy and their drivers sit beside gf, with vswp decoupled at the switch.
 
 ## vt_dac
 

@@ -44,7 +44,8 @@ convert: rtl
 	tclsh benches/convert.tcl build/signoff/veetad.sim.top/spec/top/tt/run.log
 
 # Whole-circuit runs at tt over the temperature range, one line a temperature.
-# A temperature that gives no figures is printed as such and fails the target.
+# A temperature that gives no figures is printed as such and fails the target; so does a row
+# that signoff sim finds missed at any temperature (its exit status).
 sweep: rtl
 	mkdir -p $(dir $(SWEEP_OUT))
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 --at temp=$(SWEEP_TEMPS) -j $(JOBS) \

@@ -105,7 +105,8 @@ The drawn core (vt_comp and vt_shaper as vt_core), from `layout/vt_core.tcl` int
     make picture PYTHON_EXE=$PYTHON_EXE
 
 The top bench at tt from -40 to 105 C, and each block's shortest bench at the corner crossings of
-`benches/crossings.toml` (both print a table and fail if a run gives no figure):
+`benches/crossings.toml` (both print a table and fail if a run gives no figure; the sweep fails
+as well when `signoff sim` finds a row missed at any temperature):
 
     make sweep
     make crossings

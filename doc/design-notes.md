@@ -141,37 +141,63 @@ changed since), and the comparator and shaper benches ran on 982db09 with vt_cor
 
 ## Temperature sweep (review finding F10)
 
-`make sweep` runs the top bench at tt from -40 to 105 C, with vt_core extracted from its layout
-and the other blocks as schematics. Neither solver finishes every temperature yet, so F10 is open
-(`sweep` in `signoff/pending`). The KLU column is a helper's `make sweep` on 60c4e50, the sparse
-column our `make sweep` on c6e2d1a.
+`make sweep` runs the top bench at tt from -40 to 95 C in 15 K steps and at 105 C, with vt_core
+extracted from its layout and the other blocks as schematics; a temperature that gives no figures
+fails the target, and so does a row that `signoff sim` finds missed at any temperature. Since 1799b27 every temperature finishes. Each cell gives the mean of the 16
+kept codes and, in brackets, its distance from the nominal 15 (T + 50 C) / 165 K in LSB. The
+first two columns are the sweeps of 60c4e50 (a helper's, KLU) and c6e2d1a (ours, sparse solver);
+the third is our sweep of ba9a799 with an analog breakpoint on both clock edges; the last is
+`make sweep` on 1799b27 (breakpoints on the rising edges), the bench as it stands.
 
-| temperature | KLU, 60c4e50 | sparse solver, c6e2d1a |
-|---|---|---|
-| -40 C | mean 2.375 (+1.47 LSB) | stopped at 3.52 us |
-| -25 C | 3.8125 (+1.54) | stopped at 2.27 us |
-| -10 C | 5.000 (+1.36) | 4.0625 (+0.43) |
-| 5 C | 6.4375 (+1.44) | 5.3125 (+0.31) |
-| 20 C | stopped at 2.49 us | stopped at 3.74 us |
-| 35 C | 9.0625 (+1.34) | 8.125 (+0.40) |
-| 50 C | 10.4375 (+1.35) | 9.500 (+0.41) |
-| 65 C | 11.8125 (+1.36) | not finished, stopped by us |
-| 80 C | operating point failed | operating point failed |
-| 95 C | 14.5625 (+1.38) | not finished, stopped by us |
-| 105 C | 15.000 (+0.91) | stopped at 2.09 us |
+| temperature | KLU, 60c4e50 | sparse solver, c6e2d1a | both edges, ba9a799 | rising edges, 1799b27 |
+|---|---|---|---|---|
+| -40 C | mean 2.375 (+1.47 LSB) | stopped at 3.52 us | 1.1875 (+0.28) | 0.8125 (-0.10) |
+| -25 C | 3.8125 (+1.54) | stopped at 2.27 us | 2.6250 (+0.35) | 2.3125 (+0.04) |
+| -10 C | 5.000 (+1.36) | 4.0625 (+0.43) | 4.0000 (+0.36) | 3.6875 (+0.05) |
+| 5 C | 6.4375 (+1.44) | 5.3125 (+0.31) | 5.3125 (+0.31) | 5.0000 (+0.00) |
+| 20 C | stopped at 2.49 us | stopped at 3.74 us | 6.6875 (+0.32) | 6.4375 (+0.07) |
+| 35 C | 9.0625 (+1.34) | 8.125 (+0.40) | 8.0625 (+0.34) | 7.8125 (+0.09) |
+| 50 C | 10.4375 (+1.35) | 9.500 (+0.41) | 9.4375 (+0.35) | 9.1875 (+0.10) |
+| 65 C | 11.8125 (+1.36) | not finished, stopped by us | 10.7500 (+0.30) | 10.6250 (+0.17) |
+| 80 C | operating point failed | operating point failed | 12.1875 (+0.37) | 12.0000 (+0.18) |
+| 95 C | 14.5625 (+1.38) | not finished, stopped by us | 13.5625 (+0.38) | 13.3125 (+0.13) |
+| 105 C | 15.000 (+0.91) | stopped at 2.09 us | 14.4375 (+0.35) | 14.2500 (+0.16) |
 
-- **The runs stop on a logic edge.** Every stop is "timestep too small" reported in Q1 of
-  vt_bgcore (xq1_1), on a phase edge, while every vt_bgcore node is still to within 1 uV in the
-  last accepted steps. In a 2.6 us copy of the 20 C run (KLU) abstol from 1e-13 to 1e-10 changed
-  nothing, and reltol 1e-4 or the sparse solver passed that point. The 80 C operating point failed
-  after gmin stepping, source stepping and the transient operating point, with vt_bgcore half
-  started. No circuit cause has been found.
-- **Solver.** The sparse solver passed 20, 27, 50, 80 and 105 C in copies of the 60c4e50 decks,
-  but in the sweep of c6e2d1a it stopped at five temperatures, so the top bench stays on KLU,
-  which finishes the three signoff corners. The next attempt is reltol 1e-4 (the toolchain notes'
-  remedy for such stops), which doubles the top bench's run time.
+- **The runs stopped just after a rising clock edge.** Every stop was "timestep too small"
+  reported in Q1 of vt_bgcore (xq1_1), 1 to 1.6 ns after a rising edge of the 64 MHz clock,
+  where the co-simulated logic runs. In a saved stop at -25 C no logic line and no vt_bgcore
+  node moved in the last accepted steps, and the last accepted analog step spanned the clock
+  edge. We did not find a circuit cause: the stop follows a step across the logic's edge.
+- **Solver settings did not cure it.** Each of these stopped somewhere in a sweep of the 11
+  temperatures: gear at reltol 1e-3 with KLU (60c4e50: 20 C, and the 80 C operating point), the
+  sparse solver (c6e2d1a: -40, -25, 20 and 105 C, and 80 C), and on ba9a799 gear with a largest
+  step of 1 ns (-40 C at 0.28 us), trapezoidal integration (65 C at 3.69 us) and gear at
+  reltol 1e-4 (-40 C at 2.27 us, -25 C at 0.28 us). In copies of one stopping run itl4 = 100 and
+  maxord = 2 stopped as well (20 C), and chgtol 1e-16 stopped a -40 C copy earlier; abstol,
+  gmin, rshunt 1e10 and reltol 5e-4 each passed the one stop that they were tried on, but were
+  not swept. A retry inside the deck after a stop is no way out: the resumed run keeps the
+  co-simulated logic's phases frozen.
+- **The fix: an analog breakpoint on the clock edges.** Vbkpt in the top bench drives nothing;
+  it is a pulse whose edges fall on the rising clock edges, so no analog step spans one. With
+  breakpoints on both clock edges (ba9a799) every temperature finished at 1.8 times the run time;
+  on the rising edges alone every temperature finishes too (last column), at about 1.35 times
+  (2.2 instead of 1.7 CPU-minutes in our runs of a 3 us copy of the top bench at 20 C on ba9a799).
+- **The 80 C operating point** failed on 60c4e50 and c6e2d1a after gmin stepping, source
+  stepping and the transient operating point, with vt_bgcore half started. It converged in every
+  sweep of ba9a799 and 1799b27, with the same bench options; we did not find what changed it.
 - **Offsets.** On 60c4e50 every temperature read 1.3 to 1.5 LSB high, the residue error of the
-  first drawn core. On c6e2d1a the finished temperatures read 0.31 to 0.43 LSB high.
+  first drawn core; on c6e2d1a the finished temperatures read 0.31 to 0.43 LSB high and on
+  ba9a799 0.28 to 0.38 LSB high. With the fine switch drive row of 1d032eb (attempt 4 under
+  vt_core drawn and extracted) the sweep of 1799b27 reads from -0.10 LSB at -40 C to +0.18 LSB at 80 C LSB.
+- **Rows missed between the corners.** `make sweep` on 1799b27 still exits with an error: every
+  run finished, but `signoff sim` reports two rows missed at temperatures where the
+  specification does not judge them. convert_unsaturated misses at 5 and 80 C, where all 16
+  codes are equal: 5 at 5 C, whose nominal mean is exactly 5, and 12 at 80 C, where the nominal
+  11.82 plus the +0.18 LSB offset comes to 12.0. residue_trajectory gives 1.31 LSB at 35 C and
+  1.50 LSB at 65 C (codes 11 11 10 11 10 11 11 10 11 10 11 10 11 10 11 11) against its 1.25 LSB;
+  an ideal first-order loop keeps the trajectory under 1 LSB. We take the excess for the
+  extracted core's residue error (rows residue and residue_mismatch, open), but no run has
+  shown that yet; it is noted under `residue` in `signoff/pending`.
 - **The rppd vmax warnings** all come from the operating-point iterates before "Initial Transient
   Solution". They name XRN, XRCC, XRCP and XR1 of vt_bgcore, the supply resistor XRdda and X273 of the
   extracted vt_core, and none appears in a transient.

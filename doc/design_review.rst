@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. Each finding below is a case that they worked through
 by hand and that failed; the plan was fixed before design. The last column names
-what covers the finding; its figures are from the schematic, in the CI run of 2026-12-21,
-before the core was drawn, and have not been brought up to date. The review of the first cut
-below gives the figures of the run that ``README.md`` reports. A finding whose part does not
-exist yet is listed as open, and its part stands in ``signoff/pending``.
+what covers the finding, with figures from the run that ``README.md`` reports (the clean-clone CI run of 828d947 on 2026-12-23), in
+which vt_core runs extracted from its drawn layout and every other block as a schematic. A
+finding whose part does not exist yet, or whose row is still missed, is listed as open, and
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,10 @@ exist yet is listed as open, and its part stands in ``signoff/pending``.
      - blocks the design
      - Latch sized for speed (<= 50 ns at slow). Its offset only shifts the residue, which the
        error-feedback loop absorbs, so the shaper is made linear from -1.5 to +2.5 LSB.
-     - ``comparator`` bench, row ``comparator``: 31.8 and 41.6 ns at slow, -40 and 105 C. ``top``
-       bench, row ``convert_typical``: 0.063 LSB at tt. The offset in a mismatch run is not measured
-       (open, ``comparator_offset``).
+     - ``comparator`` bench, row ``comparator``: 40.3 and 53.5 ns at slow, -40 and 105 C. ``top``
+       bench, row ``convert_typical``: 0.00 LSB at tt. ``offset`` bench, row
+       ``comparator_offset``: -1.55 to +1.32 LSB over 20 samples against +-1.5 LSB (open; see F3
+       below).
    * - O2
      - In the RES cycle ph1, phs and ph2 shared two edges for three events. A sampler left
        diode-connected with no input stores about 1 LSB for each ns of skew.
@@ -35,30 +36,30 @@ exist yet is listed as open, and its part stands in ``signoff/pending``.
      - 64 MHz bench clock, 16 ticks a cycle. ph1 falls at tick 8, phs at 9, php is high from 10 to 13
        and ph2 rises at 15.
      - ``rtl/vt_seq.sv`` phase table, used by the ``top`` bench. ``shaper`` bench, row ``residue``:
-       0.051, 0.067 and 0.213 LSB at tt, slow and fast, so the row is open.
+       0.121, 0.239 and 0.085 LSB at tt, slow and fast, so the row is open (see F2 below).
    * - O3
      - A holder biased at 0.5 LSB carries 8.6 nA at a residue of -0.375 LSB. Its gm then varies 16 to 1
        over the range and hold errors reach 0.16 LSB.
      - misses ``residue_mismatch``
      - Holder bias of 3 LSB through the memory device in both phases, range -1.5 to +2.5 LSB, clamp
        above it.
-     - ``shaper`` bench errors at -1.5, 0 and +2.5 LSB: 0.022, 0.013 and 0.033 LSB at tt, 0.070,
-       0.063 and 0.028 at slow, 0.010, 0.076 and 0.164 at fast. Row ``residue`` is open.
+     - ``holder`` bench, row ``residue_range`` (errors beyond +2.5 and -1.5 LSB): 0.054 LSB at tt
+       and 0.062 LSB at fast, no figure at slow, so the row is open.
    * - O4
      - A static PMOS-mirror subtractor multiplies its mismatch by the whole I_SAR (35 LSB). No sizing
        both matches and settles within 1 us.
      - misses ``residue_mismatch``
      - Dynamic mirror: one PMOS device copies I_SAR* in php and then sources it, so its mismatch
        cancels. The samplers are single-transistor cells.
-     - ``shaper`` bench, row ``residue_mismatch``: worst 0.166 LSB of 20 samples at tt on the
-       schematic, so the row is open.
+     - ``shaper`` bench, row ``residue_mismatch``: worst 0.166 LSB of 20 samples at tt, so the row
+       is open.
    * - O5
      - With 16 codes over -50 to 115 C, 105 C needs a mean code of 15.03, so the loop winds up at
        105 C.
      - degrades margin
      - 15 codes span -50 to 115 C (11 K a code), so -40 and 105 C sit 0.9 code inside. dout = 960 is
        flagged as over range.
-     - ``top`` bench at fast, 105 C: codes 14 and 15, mean 14.06 against 14.09 (rows ``convert``
+     - ``top`` bench at fast, 105 C: codes 14 and 15, mean 14.44 against 14.09 (rows ``convert``
        and ``convert_unsaturated``); ``rtl/vt_dec.sv`` over flag.
    * - L1
      - As O5: the top code was reached inside the temperature range.
@@ -71,8 +72,8 @@ exist yet is listed as open, and its part stands in ``signoff/pending``.
      - misses ``inaccuracy_*`` after reset
      - rst_n and a trim change make the next conversion a reset conversion (phs held low, so the
        holder settles at its bias point), and the decimator discards its first frame.
-     - ``shaper`` bench reset cases, holder preset to VSS and VDDA: 0.056 and 0.068 LSB at tt,
-       0.017 and 0.051 at fast, but 0.130 and 0.279 at slow. ``rtl/vt_seq.sv`` and ``rtl/vt_dec.sv``
+     - ``holder`` bench, row ``residue_reset`` (holder started at the VSS rail): 0.409 LSB at tt
+       and 0.318 LSB at fast, no figure at slow (open). ``rtl/vt_seq.sv`` and ``rtl/vt_dec.sv``
        hold the reset conversion; the logic bench's reset test is open.
    * - L3
      - The residue budget summed to 5.0% LSB, the limit itself, before extraction and slow corners.
@@ -93,8 +94,9 @@ exist yet is listed as open, and its part stands in ``signoff/pending``.
      - degrades margin
      - Comparator target <= 50 ns at slow including setup. The top bench prints the window after level
        shifting.
-     - ``top`` bench: window 61.9 ns after level shifting at every corner. ``levels`` bench (run by
-       ``signoff sim`` only): 1.5 ns delay and 0.75 ns skew at slow. Row ``comparator``: 41.6 ns.
+     - ``top`` bench: window 62.0 to 62.1 ns after level shifting at every corner. ``levels`` bench
+       (run by ``signoff sim`` only; our run of 828d947): 1.5 ns delay and 0.75 ns skew at slow. Row
+       ``comparator``: 53.5 ns.
    * - B1
      - Every npn13G2 instance has a 10% area sigma. With Q1 as one instance the PTAT gain scatters 5%
        (15 K at 25 C, 1 sigma), far beyond a trim of +-8 K.
@@ -120,8 +122,9 @@ exist yet is listed as open, and its part stands in ``signoff/pending``.
        CPU-minutes.
      - degrades margin
      - Whole-circuit runs start from the operating point, with 2 settling and 16 kept conversions.
-     - ``README.md`` records the run time: 130 CPU-minutes for the whole sign-off run, over the
-       plan's 120, three quarters of it in the shaper's 20-sample mismatch run.
+     - ``README.md`` records the run time: about 125 CPU-minutes for the whole sign-off run, over
+       the plan's 120 and review finding F4's 100, two thirds of it in the extracted top and shaper
+       runs (open, ``signoff_cost``).
    * - B5
      - As L4: the random inaccuracy budget left no room for the estimate's own scatter.
      - misses ``inaccuracy_*`` by chance
@@ -159,8 +162,8 @@ Review of the first cut
 
 The first cut converted at 27 C with every block as transistors. Its review found the cases
 below. The figures in the last column come from the CI run that ``README.md`` reports
-(the clean-clone CI run of 0f1a09b on 2026-12-22). Where a row runs on vt_core, the core is extracted from its drawn layout; every other
-block is a schematic. Rows that are still missed stand in ``signoff/pending`` with their best
+(the clean-clone CI run of 828d947 on 2026-12-23) unless another run is named. Where a row runs on vt_core, the core is extracted
+from its drawn layout; every other block is a schematic. Rows that are still missed stand in ``signoff/pending`` with their best
 figure.
 
 .. list-table::
@@ -179,15 +182,20 @@ figure.
        before its gate switch closes, and stays there while it holds. rst_n and a trim change are
        followed by two reset conversions.
      - Row ``residue_trajectory`` (top bench, peak-to-peak of the residue worked out from the 16
-       codes): 1.13, 0.94 and 1.00 LSB at tt, slow and fast. The codes at 27 C now run 7 7 8 7 8 7 7 8 (mean 7.31). Known-answer tests ``residue_*`` in ``tests/run.tcl``.
+       codes): 0.00, 0.94 and 1.06 LSB at tt, slow and fast. At 27 C all 16 codes are 7, the
+       nominal mean. Known-answer tests ``residue_*`` in ``tests/run.tcl``. Between the corners
+       ``make sweep`` of 1799b27 gives 1.31 and 1.50 LSB at 35 and 65 C (design notes,
+       temperature sweep), noted under row ``residue`` in ``signoff/pending``.
    * - F2
      - Residue error 0.051, 0.067 and 0.213 LSB at tt, slow and fast, and 16 of 20 mismatch
        samples over 0.05 LSB, with a dummy tuned at one corner.
      - A fine second copy step (a second PMOS copier, diode-connected alone in phf), sampler and
        fine switches driven with a reduced swing, reset samples for the samplers, and a sx
        precharge that waits for the fine switch to open.
-     - Rows ``residue`` and ``residue_mismatch``. Schematic: 0.034 LSB at tt (``signoff sim --schematic`` of the 982db09 circuit).
-       Extracted: 0.232, 0.184 and 0.155 LSB at tt, slow and fast, and 0.281 LSB worst of 20 samples. Both rows are open: coupling in the drawn shaper, three attempts in
+     - Rows ``residue`` and ``residue_mismatch``. Schematic: 0.034 LSB at tt (``signoff sim
+       --schematic`` of the 982db09 circuit). Extracted: 0.121, 0.239 and 0.085 LSB at tt, slow
+       and fast, and 0.166 LSB worst of 20 samples. Both rows are open: the fine switch's gate
+       lines couple into the hold nodes of the drawn shaper; four layout attempts in
        ``doc/design-notes.md``.
    * - F3
      - The comparator's offset had never been simulated and was estimated at 1.3 to 1.7 LSB
@@ -195,30 +203,38 @@ figure.
      - The ``offset`` bench searches the input step that flips the decision in each of 20
        mismatch samples (``alterparam`` keeps the sample).
      - Row ``comparator_offset`` (within -1.5 and +1.5 LSB, so that one LSB of quantisation
-       stays inside -1.5 to +2.5 LSB): -0.77 to +0.65 LSB over 20 samples. Row ``comparator``: 40.3 and 53.5 ns at slow, -40 and 105 C, in both configurations.
+       stays inside -1.5 to +2.5 LSB): -1.55 to +1.32 LSB over 20 samples, so the row is open
+       (``signoff/pending``). The latch pair gives about 0.58 LSB rms; three longer latches cost
+       more decision time than row ``comparator`` allows (design notes, vt_comp). Row
+       ``comparator``: 40.3 and 53.5 ns at slow, -40 and 105 C, in both configurations.
    * - F4
      - The sign-off used 130 CPU-minutes, 96 of them in the shaper's mismatch run.
      - The reset cases left the shaper bench for the holder bench, and the shaper bench keeps
        two residues in 3.1 us.
      - Shaper bench on the schematic: 1.3 minutes at tt (``signoff sim --schematic`` of the 982db09
-       circuit, wall time on a shared machine). The whole sign-off: 20 min 43 s on 8 cores and about 120 CPU-minutes, so the CPU budget is open (``signoff_cost`` in ``signoff/pending``) (the
-       ``README.md`` run-time table).
+       circuit, wall time on a shared machine); extracted, 1.7 CPU-minutes a run. The whole
+       sign-off: 18 min 52 s on 8 cores and about 125 CPU-minutes, so the CPU budget is open
+       (``signoff_cost`` in ``signoff/pending``; the ``README.md`` run-time table). Three attempts
+       in the design notes.
    * - F5
      - Benches fed VDDA with no source impedance, held the DAC bits at the rails, and the shaper
        reached its slow operating point only through the transient fallback.
      - VDDA through 13 ohm of rppd, DAC bits through vt_lsup, ``rshunt`` and ``.ic`` values for
        the floating hold nodes and latches.
-     - No bench log of the clean-clone CI run of 0f1a09b on 2026-12-22 shows the transient fallback. ``bench_drive`` is off the pending
+     - No bench log of the clean-clone CI run of 828d947 on 2026-12-23 shows the transient fallback. ``bench_drive`` is off the pending
        list.
    * - F6
      - vt_shaper held a 0 V source between ibias and vbp, which LVS cannot match.
      - A plain net.
-     - ``signoff/vt_core.toml``: LVS matches (the clean-clone CI run of 0f1a09b on 2026-12-22). The three sources of vt_bgcore stay in
+     - ``signoff/vt_core.toml``: LVS matches (the clean-clone CI run of 828d947 on 2026-12-23). The three sources of vt_bgcore stay in
        ``signoff/pending`` (``zero_volt_sources``).
    * - F7
      - Corners were closed at three points only.
      - ``make crossings`` runs each block's shortest bench at five crossings.
-     - The design notes (corner crossings): start-up, core stability and the comparator meet their rows at every crossing, and the shaper misses row residue at every crossing (0.09 to 0.88 LSB), as it does at the signoff corners.
+     - The design notes (corner crossings): start-up, core stability and the comparator meet their
+       rows at every crossing (the comparator 34.3 to 55.5 ns on 828d947), and the shaper misses
+       row residue at every crossing (0.08 to 0.90 LSB on 828d947), as it does at the signoff
+       corners.
    * - F8
      - ``let ok = tend > 8.76u`` redirected output, so the shaper bench's guard could not fail.
      - ``gt`` in every deck, and each measure preset to an impossible value.
@@ -232,8 +248,10 @@ figure.
      - Whole-circuit runs were shown at three temperatures, and the rppd "greater than vmax"
        warnings were not explained.
      - ``make sweep`` runs the top bench at tt from -40 to 105 C, and prints a temperature that
-       gives no figures as a failure.
-     - The design notes (temperature sweep): with KLU 9 of 11 temperatures finished (60c4e50),
-       with the sparse solver 4 of 9 (c6e2d1a). Open (``sweep`` in ``signoff/pending``): the runs
-       stop in Q1 on a logic edge, cause not found. The vmax warnings come only from
-       operating-point iterates, never from a transient.
+       gives no figures as a failure; the top bench breaks its time steps on the rising clock
+       edges.
+     - The design notes (temperature sweep): ``make sweep`` of 1799b27 finished all 11
+       temperatures, reading -0.10 to +0.18 LSB from the nominal transfer. Earlier runs stopped
+       with "timestep too small" just after a rising clock edge whatever the solver settings; an
+       analog breakpoint on every rising clock edge in the top bench (Vbkpt) fixed it. The vmax
+       warnings come only from operating-point iterates, never from a transient.

@@ -31,7 +31,8 @@ XMDX sinkx sinkx VSS VSS sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 XMDS sinksar sinksar VSS VSS sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 
 * INPUT LATCH
-* L = 5u trades offset (1.3 to 1.7 LSB, 3 sigma) against 40 ns regeneration at slow, 105 C
+* L = 5u trades offset (0.58 LSB rms, 1.7 LSB at 3 sigma) against the decision time at slow,
+* 105 C (38 ns on the schematic, 53 ns extracted); longer is too slow (design notes)
 XMA a b VSS VSS sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 XMB b a VSS VSS sg13_hv_nmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u
 XMEN a pha b VSS sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u

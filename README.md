@@ -26,8 +26,9 @@ Based on a Fully Current Processing Error-Feedback Noise-Shaping SAR ADC in 180-
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations inside `.ci/run`, run in a
-fresh clone of commit 0f1a09b on 2026-12-22 with an empty HOME. `signoff/veetad.toml` ended
-SIGNOFF OPEN (every failure on the pending list) and `signoff/vt_core.toml` SIGNOFF PASS.
+fresh clone of commit 828d947 on 2026-12-23 with an empty HOME, unless the row names another run.
+`signoff/veetad.toml` failed there on row comparator_offset alone, which was not yet on the
+pending list and now is (see below), and `signoff/vt_core.toml` ended SIGNOFF PASS.
 vt_comp and vt_shaper are drawn as one core, vt_core (`doc/vt_core.png`), which every bench
 runs extracted from its layout; vt_bgcore, vt_dac, the level shifters and the kit buffers are
 schematics. Nothing here comes from the model, which is not built yet.
@@ -36,60 +37,70 @@ ff, 3.6 V, 105 C with bcs.
 
 | figure (bench) | netlist | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| VDDA current while converting (top) | extracted core | <= 70 uA | 30.3 uA | | |
-| mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.31 LSB | 0.03 LSB | 0.53 LSB |
-| codes of the 16 kept conversions (top) | extracted core | | 7 7 8 7 8 7 7 8 ... (mean 7.31) | 1 1 1 1 ... 0 ... (mean 0.94) | 15 14 15 15 14 ... (mean 14.63) |
-| peak-to-peak of the residue trajectory (top) | extracted core | <= 1.25 LSB | 1.13 LSB | 0.94 LSB | 1.00 LSB |
+| VDDA current while converting (top) | extracted core | <= 70 uA | 30.4 uA | | |
+| mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.00 LSB | 0.22 LSB | 0.35 LSB |
+| codes of the 16 kept conversions (top) | extracted core | | all 7 (mean 7.00, nominal 7.00) | 1 0 1 1 1 0 1 1 ... (mean 0.69) | 14 15 14 15 ... (mean 14.44) |
+| peak-to-peak of the residue trajectory (top) | extracted core | <= 1.25 LSB | 0.00 LSB | 0.94 LSB | 1.06 LSB |
 | largest V_CE of any npn13G2 while converting (top) | extracted core | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
-| decide window after level shifting (top) | extracted core | | 62.4 ns | 61.8 ns | 61.7 ns |
+| decide window after level shifting (top) | extracted core | | 62.1 ns | 62.0 ns | 62.1 ns |
 | core start-up to within 1% (startup) | schematic | <= 20 us | 7.7 us | 12.8 us | 6.2 us |
 | largest V_CE during start-up, at -40 and 105 C (startup) | schematic | < 1.5 V | 0.79 V | 0.79 V | 0.79 V |
 | phase margin of the core loop (stab) | schematic | >= 45 deg | 51.5 deg | 51.1 deg | 52.2 deg |
-| full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.232 LSB | 0.184 LSB | 0.155 LSB |
-| full-scale residue error (shaper, `signoff sim --schematic`, 982db09) | schematic | <= 0.05 LSB | 0.034 LSB | | |
-| full-scale residue error, 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.281 LSB, all 20 outside | | |
-| residue error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | no figure | 0.294 LSB | 0.215 LSB |
-| residue left by the reset conversions from the VSS rail (holder) | extracted core | <= 0.5 LSB | no figure | 0.218 LSB | 0.306 LSB |
-| decision on 1/16 LSB, slow corner at -40 / 105 C (comparator) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
-| comparator offset, 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -0.77 to +0.65 LSB | | |
+| full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.121 LSB | 0.239 LSB | 0.085 LSB |
+| full-scale residue error (shaper, `signoff sim --schematic`, 982db09; the schematic has not changed since) | schematic | <= 0.05 LSB | 0.034 LSB | | |
+| full-scale residue error, 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.166 LSB, all 20 outside | | |
+| residue error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.054 LSB | no figure | 0.062 LSB |
+| residue left by the reset conversions from the VSS rail (holder) | extracted core | <= 0.5 LSB | 0.409 LSB | no figure | 0.318 LSB |
+| decision on 1/16 LSB, slow corner at -40 / 105 C (comparator, both configurations) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
+| comparator offset, 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.55 to +1.32 LSB | | |
 | DAC INL, 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
 | trim word 0 / 31 against word 16 at 27 C (trim) | schematic | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic | | |
 
-The drawn core meets its own configuration: zero KLayout DRC errors, an LVS match, the
+At 27 C the nominal mean code is exactly 7, and all 16 codes came out 7, so the tt trajectory is
+flat. The drawn core meets its own configuration: zero KLayout DRC errors, an LVS match, the
 comparator row on the extracted core alone (40.3 and 53.5 ns), and the planted layout fault (the
 bridge of the X sampler's hold node left out) is caught by LVS.
 
-The residue rows are open. On the schematic the shaper gives 0.034 LSB at tt, but the drawn core
-couples the fine copier's switch lines to its neighbours, and the extracted error is four to
-six times the limit; the holder bench then gives no figure at tt, because its residue no longer
-reaches the -1.5 LSB end of the range. `doc/design-notes.md` traces the cause and records three
-attempts. The top bench finishes at the three corners, but `make sweep` stops at some
-temperatures (review finding F10, open). The model's rows, the logic bench and the flow wait for
-the next step. Each open item has its reason in `signoff/pending`.
+Open rows, each with its reason in `signoff/pending`:
+
+- The residue rows. On the schematic the shaper gives 0.034 LSB at tt, but in the drawn core
+  the fine switch's gate lines couple into the hold nodes, and the extracted error is two to
+  five times the limit after four layout attempts (`doc/design-notes.md`, vt_core drawn and
+  extracted). The holder bench gives no figure at slow, where its conversion 3 reached only
+  +2.48 LSB of the +2.5 LSB that it must pass.
+- The comparator offset. Its 20 samples are a new draw since the fourth layout changed the order
+  of the extracted devices. The latch pair gives about 0.58 LSB rms, 1.7 LSB at 3 sigma, and the
+  three longer latches tried lower it too little for the decision time (design notes, vt_comp).
+- The sign-off cost (below).
+
+`make sweep` now finishes at every temperature from -40 to 105 C (review finding F10; the design
+notes give the table). The model's rows, the logic bench and the flow wait for the next step.
 
 ## Run time
 
-That CI run took 1243 s (20 min 43 s) on 8 cores. Each ngspice run has one thread. The time of
+That CI run took 1132 s (18 min 52 s) on 8 cores. Each ngspice run has one thread. The time of
 each bench, summed over its runs, is taken from the start and end times of each run folder in that
-CI run, so runs that shared the machine count somewhat high:
+CI run (the times of `run.sp` and `run.log`), so runs that shared the machine count somewhat high:
 
 | bench | runs | time |
 |---|---|---|
-| top | 3 corners | 34.5 min |
-| shaper | 3 corners and 20 mismatch samples | 36.6 min (1.5 to 1.7 min a run) |
-| holder | 3 corners | 9.9 min |
-| offset | 20 mismatch samples | 10.2 min |
-| comparator (veetad.toml) | slow at -40 and 105 C | 8.5 min |
-| comparator (vt_core.toml) | slow at -40 and 105 C | 9.3 min |
-| dac | 20 mismatch samples | 6.1 min |
+| top | 3 corners | 47.6 min (15.9 min a run) |
+| shaper | 3 corners and 20 mismatch samples | 38.6 min (1.7 min a run) |
+| holder | 3 corners | 10.2 min |
+| offset | 20 mismatch samples | 9.8 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 3.7 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 3.6 min |
+| dac | 20 mismatch samples | 6.3 min |
 | startup | 3 corners, each also at -40 and 105 C | 3.5 min |
+| startup, planted fault (veetad.toml) | 3 corners | 1.0 min |
 | stab | 3 corners | 0.4 min |
 | trim | tt | 0.7 min |
-| all benches | | 119.5 min |
+| all benches | | 125.4 min |
 
-The whole sign-off stays under 25 minutes on 8 cores but uses about 120 CPU-minutes against
-review finding F4's 100; the extracted top and shaper runs take two thirds of it (`signoff_cost`
-in `signoff/pending`).
+The whole sign-off stays under 25 minutes on 8 cores but uses about 125 CPU-minutes against
+review finding F4's 100; the extracted top and shaper runs take two thirds of it, and the top
+bench costs a third more than before since the analog breakpoints that let `make sweep` finish
+(`signoff_cost` in `signoff/pending`).
 
 ## Commands
 

@@ -103,7 +103,9 @@ the repository.
   3. A largest step of 10 ns in the shaper bench (1.79 CPU-minutes, 0.2466 LSB) and of 0.5 and
      1 ns in the offset bench (2 samples, 1.33 against 1.38 CPU-minutes). Neither saved time.
   The breakpoints that let the top bench finish every temperature (temperature sweep, below) cost
-  it about a third more, so the budget stays open (`signoff_cost` in `signoff/pending`).
+  it about a third more, so the budget stays open (`signoff_cost` in `signoff/pending`): in the
+  clean-clone CI run of 828d947 the top bench took 47.6 CPU-minutes for three runs against 34.5
+  in that of 0f1a09b, and all benches about 125.
 
 ## Corner crossings (review finding F7)
 
@@ -121,7 +123,9 @@ at each crossing.
 | fast_wcs | ff | 3.6 V | 105 C | wcs |
 
 The startup, stab, dac and levels benches ran on 60c4e50 (schematic; these blocks have not
-changed since), and the comparator and shaper benches ran on 982db09 with vt_core extracted.
+changed since), and the comparator and shaper benches ran on 982db09 and again on 828d947 (the
+fourth core layout, our `make crossings CROSSINGS_BENCHES="comparator shaper"`), with vt_core
+extracted.
 
 - **Start-up.** 6.2 to 11.7 us at the crossings and 12.8 us at worst over the added temperatures
   (slow_hot at -40 C), against 20 us. The largest V_CE is 0.79 V, against 1.5 V.
@@ -131,13 +135,15 @@ changed since), and the comparator and shaper benches ran on 982db09 with vt_cor
   without mismatch stays below 2e-4 LSB. No row judges the DAC at a corner.
 - **Level shifters.** The up shifter takes 0.64 to 2.10 ns (slow_hot) with up to 1.12 ns of skew,
   the down shifter at most 0.52 ns. No row judges them.
-- **Comparator (extracted).** 34.4 to 55.5 ns against 60 ns, worst at fast_wcs, 105 C. On 60c4e50
-  slow_hot at 105 C gave no value because the calibration's operating point failed (see Benches
-  and ngspice); on 982db09 it gives 53.5 ns.
-- **Shaper (extracted).** 0.88 (slow_hot), 0.37 (fast_cold), 0.13 (fast_hot_low), 0.25 (slow_bcs)
-  and 0.09 LSB (fast_wcs), against 0.05 LSB, so every crossing fails, as the signoff corners do
-  (row residue, pending). On 60c4e50 they were 0.91 to 1.76 LSB. The slow, hot crossing is the
-  worst, which the next layout of the fine switch must be checked against.
+- **Comparator (extracted).** 34.4 to 55.5 ns against 60 ns on 982db09 and 34.3 to 55.5 ns on
+  828d947, worst at fast_wcs, 105 C, in both. On 60c4e50 slow_hot at 105 C gave no value because
+  the calibration's operating point failed (see Benches and ngspice); on 982db09 and 828d947 it
+  gives 53.5 ns.
+- **Shaper (extracted).** On 982db09 0.88 (slow_hot), 0.37 (fast_cold), 0.13 (fast_hot_low),
+  0.25 (slow_bcs) and 0.09 LSB (fast_wcs); on 828d947 0.90, 0.08, 0.12, 0.22 and 0.13 LSB. Against
+  0.05 LSB every crossing fails, as the signoff corners do (row residue, pending). On 60c4e50 they
+  were 0.91 to 1.76 LSB. The slow, hot crossing stays the worst, and the fourth layout did not
+  move it; the next layout of the fine switch must be checked against it.
 
 ## Temperature sweep (review finding F10)
 
@@ -238,6 +244,38 @@ the third is our sweep of ba9a799 with an analog breakpoint on both clock edges;
 - **Offset against speed.** A 1u/3u latch decided in 19 ns with about 3.7 LSB of offset
   (3 sigma); 1u/10u was too slow at 105 C. The latch is 1u/5u, with an estimated offset of
   1.3 to 1.7 LSB (3 sigma) against a budget of 1 LSB. This is the trade of review finding O1.
+- **Row comparator_offset missed after the fourth core layout.** The clean-clone CI run of
+  828d947 gave -1.55 LSB in sample 1 of 20 (values -1.55 to +1.32 LSB, on the extracted core)
+  against +-1.5 LSB; the CI run of 0f1a09b had -0.77 to +0.65. No device of vt_comp changed:
+  the mismatch draws follow the order of the devices in the extracted netlist, which the new
+  layout changed, so the 20 samples are a new draw. `signoff sim ... offset --samples 2` of
+  1c82baf (the old core) and of 828d947 gave -0.77 and +0.02 against -1.55 and +0.64 LSB for
+  samples 1 and 2. The nominal offset of the extracted core is -0.12 LSB.
+- **The latch pair is the whole offset.** In our ngspice runs of copies of the offset deck
+  (schematic of 828d947, tt, 8 seeds), with mismatch left on one group of devices at a time
+  (mm_ok = 0 on the rest), the latch pair gave 0.578 LSB rms, every device of vt_comp together
+  0.586, and the equalising switches, clamps, buffers, steering switches, absorbing diodes,
+  output and hold latches, bias and the whole shaper each less than 0.01 LSB. That is about
+  1.7 LSB at 3 sigma, which the review's estimate (1.3 to 1.7 LSB) had at its top end, so the
+  first draw of 20 samples (-0.77 to +0.65 LSB) was a lucky one.
+- **Three latch sizes tried** (schematic of 828d947 with XMA and XMB changed; offset from the
+  latch-only runs above, decision from `signoff sim ... comparator --corner slow --schematic`,
+  whose 1u/5u baseline gives 29.3 and 38.2 ns at -40 and 105 C against 40.3 and 53.5 ns
+  extracted):
+  1. 1u/6u: 0.507 LSB rms (1.52 at 3 sigma), 34.7 and 46.4 ns.
+  2. 1u/7u: 0.456 LSB rms (1.37 at 3 sigma), 40.3 and 57.3 ns.
+  3. 0.7u/6.5u: 0.523 LSB rms, 34.6 and 86.1 ns.
+  The offset falls more slowly than 1/L because the latch is near moderate inversion, while
+  the decision slows with the gate capacitance. The extracted core adds 11.6 fF of wiring to
+  each latch node (8.1 fF of it to VSS), which took the baseline from 38.2 to 53.5 ns. Scaling
+  each schematic figure by its latch node capacitance with and without that wiring (our
+  estimate, not a run), 1u/6u would decide in about 63 ns and 1u/7u in about 75 ns, against
+  60 ns. A
+  smaller W/L, which lowers gm/I, raises the latch level, and ix already reaches 1.95 V on the
+  schematic and 1.98 V extracted at slow, -40 C, against VDDA - 1.0 V = 2.0 V. So the latch
+  stays 1u/5u and row comparator_offset stays in `signoff/pending` with its figure. A fix needs
+  another comparator (a preamplifier, or a latch that stores its offset) or a wider linear
+  range of the shaper, with the next layout of the core.
 
 ## vt_shaper
 
@@ -412,8 +450,10 @@ signoff run is named. The residue error is the worse of the residues at codes 0 
 - **The holder bench gave no figure at tt on the extracted core.** Its conversion 4 must take the
   residue past -1.5 LSB, but the held residue of conversion 3 came back about 0.36 LSB high, so
   it reached only -1.14 LSB and the bench refused to judge a narrower range (signoff run of
-  982db09, and both CI runs). The cause is the extracted offset above, and rows residue_range and
-  residue_reset stay pending with the slow and fast figures.
+  982db09, and both CI runs). The cause is the extracted offset above. With the fourth layout
+  (clean-clone CI run of 828d947) it judges tt (range error 0.054 LSB, reset 0.409 LSB) and fast
+  (0.062 and 0.318 LSB), but not slow, where conversion 3 reached only +2.48 LSB of the +2.5 LSB
+  that it must pass. Rows residue_range and residue_reset stay pending.
 - **Short decoupling spines first broke LVS.** Limiting every island spine to the bias field cut
   eight lines (vmo, vbo, vhc and others) whose only spine was the island. An island now stays in
   the field only when its line has spines of its own.

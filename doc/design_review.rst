@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. Each finding below is a case that they worked through
 by hand and that failed; the plan was fixed before design. The last column names
-what covers the finding, with figures from the run that ``README.md`` reports (the clean-clone CI run of 828d947 on 2026-12-23), in
-which vt_core runs extracted from its drawn layout and every other block as a schematic. A
-finding whose part does not exist yet, or whose row is still missed, is listed as open, and
-stands in ``signoff/pending``.
+what covers the finding, with figures from the clean-clone CI run of 828d947 on 2026-12-23
+(the run of f83e36a that ``README.md`` reports gave the same figures), in which vt_core runs
+extracted from its drawn layout and every other block as a schematic. A finding whose part
+does not exist yet, or whose row is still missed, is listed as open, and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +162,9 @@ Review of the first cut
 -----------------------
 
 The first cut converted at 27 C with every block as transistors. Its review found the cases
-below. The figures in the last column come from the CI run that ``README.md`` reports
-(the clean-clone CI run of 828d947 on 2026-12-23) unless another run is named. Where a row runs on vt_core, the core is extracted
+below. The figures in the last column come from the clean-clone CI run of 828d947 on
+2026-12-23 (the run of f83e36a that ``README.md`` reports gave the same figures) unless another
+run is named. Where a row runs on vt_core, the core is extracted
 from its drawn layout; every other block is a schematic. Rows that are still missed stand in ``signoff/pending`` with their best
 figure.
 
@@ -213,8 +215,9 @@ figure.
        two residues in 3.1 us.
      - Shaper bench on the schematic: 1.3 minutes at tt (``signoff sim --schematic`` of the 982db09
        circuit, wall time on a shared machine); extracted, 1.7 CPU-minutes a run. The whole
-       sign-off: 18 min 52 s on 8 cores and about 125 CPU-minutes, so the CPU budget is open
-       (``signoff_cost`` in ``signoff/pending``; the ``README.md`` run-time table). Three attempts
+       sign-off: 18 min 52 s on 8 cores and about 125 CPU-minutes (19 min 15 s and about 126 in
+       the run of f83e36a, the ``README.md`` run-time table), so the CPU budget is open
+       (``signoff_cost`` in ``signoff/pending``). Three attempts
        in the design notes.
    * - F5
      - Benches fed VDDA with no source impedance, held the DAC bits at the rails, and the shaper

@@ -26,9 +26,11 @@ Based on a Fully Current Processing Error-Feedback Noise-Shaping SAR ADC in 180-
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations inside `.ci/run`, run in a
-fresh clone of commit 828d947 on 2026-12-23 with an empty HOME, unless the row names another run.
-`signoff/veetad.toml` failed there on row comparator_offset alone, which was not yet on the
-pending list and now is (see below), and `signoff/vt_core.toml` ended SIGNOFF PASS.
+fresh clone of commit f83e36a on 2026-12-23 with an empty HOME, unless the row names another run.
+`signoff/veetad.toml` ended SIGNOFF OPEN (every failure on the pending list) and
+`signoff/vt_core.toml` SIGNOFF PASS. The review tables and the pending list quote the CI run of
+828d947, which gave the same figures (it failed only because comparator_offset was not yet
+pending).
 vt_comp and vt_shaper are drawn as one core, vt_core (`doc/vt_core.png`), which every bench
 runs extracted from its layout; vt_bgcore, vt_dac, the level shifters and the kit buffers are
 schematics. Nothing here comes from the model, which is not built yet.
@@ -78,26 +80,26 @@ notes give the table). The model's rows, the logic bench and the flow wait for t
 
 ## Run time
 
-That CI run took 1132 s (18 min 52 s) on 8 cores. Each ngspice run has one thread. The time of
+That CI run took 1155 s (19 min 15 s) on 8 cores. Each ngspice run has one thread. The time of
 each bench, summed over its runs, is taken from the start and end times of each run folder in that
 CI run (the times of `run.sp` and `run.log`), so runs that shared the machine count somewhat high:
 
 | bench | runs | time |
 |---|---|---|
-| top | 3 corners | 47.6 min (15.9 min a run) |
-| shaper | 3 corners and 20 mismatch samples | 38.6 min (1.7 min a run) |
-| holder | 3 corners | 10.2 min |
-| offset | 20 mismatch samples | 9.8 min |
-| comparator (veetad.toml) | slow at -40 and 105 C | 3.7 min |
-| comparator (vt_core.toml) | slow at -40 and 105 C | 3.6 min |
+| top | 3 corners | 48.1 min (16.0 min a run) |
+| shaper | 3 corners and 20 mismatch samples | 38.0 min (1.7 min a run) |
+| holder | 3 corners | 10.4 min |
+| offset | 20 mismatch samples | 10.2 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 3.8 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 3.7 min |
 | dac | 20 mismatch samples | 6.3 min |
-| startup | 3 corners, each also at -40 and 105 C | 3.5 min |
+| startup | 3 corners, each also at -40 and 105 C | 3.4 min |
 | startup, planted fault (veetad.toml) | 3 corners | 1.0 min |
 | stab | 3 corners | 0.4 min |
 | trim | tt | 0.7 min |
-| all benches | | 125.4 min |
+| all benches | | 126.3 min |
 
-The whole sign-off stays under 25 minutes on 8 cores but uses about 125 CPU-minutes against
+The whole sign-off stays under 25 minutes on 8 cores but uses about 126 CPU-minutes against
 review finding F4's 100; the extracted top and shaper runs take two thirds of it, and the top
 bench costs a third more than before since the analog breakpoints that let `make sweep` finish
 (`signoff_cost` in `signoff/pending`).

@@ -149,8 +149,9 @@ extracted.
 
 `make sweep` runs the top bench at tt from -40 to 95 C in 15 K steps and at 105 C, with vt_core
 extracted from its layout and the other blocks as schematics; a temperature that gives no figures
-fails the target, and so does a row that `signoff sim` finds missed at any temperature. Since 1799b27 every temperature finishes. Each cell gives the mean of the 16
-kept codes and, in brackets, its distance from the nominal 15 (T + 50 C) / 165 K in LSB. The
+fails the target, and so does a row that `signoff sim` finds missed at any temperature. Since
+1799b27 every temperature finishes. Each cell gives the mean of the 16 kept codes and, in
+brackets, its distance from the nominal 15 (T + 50 C) / 165 K in LSB. The
 first two columns are the sweeps of 60c4e50 (a helper's, KLU) and c6e2d1a (ours, sparse solver);
 the third is our sweep of ba9a799 with an analog breakpoint on both clock edges; the last is
 `make sweep` on 1799b27 (breakpoints on the rising edges), the bench as it stands.
@@ -194,7 +195,7 @@ the third is our sweep of ba9a799 with an analog breakpoint on both clock edges;
 - **Offsets.** On 60c4e50 every temperature read 1.3 to 1.5 LSB high, the residue error of the
   first drawn core; on c6e2d1a the finished temperatures read 0.31 to 0.43 LSB high and on
   ba9a799 0.28 to 0.38 LSB high. With the fine switch drive row of 1d032eb (attempt 4 under
-  vt_core drawn and extracted) the sweep of 1799b27 reads from -0.10 LSB at -40 C to +0.18 LSB at 80 C LSB.
+  vt_core drawn and extracted) the sweep of 1799b27 reads from -0.10 LSB at -40 C to +0.18 LSB at 80 C.
 - **Rows missed between the corners.** `make sweep` on 1799b27 still exits with an error: every
   run finished, but `signoff sim` reports two rows missed at temperatures where the
   specification does not judge them. convert_unsaturated misses at 5 and 80 C, where all 16
@@ -250,7 +251,8 @@ the third is our sweep of ba9a799 with an analog breakpoint on both clock edges;
   the mismatch draws follow the order of the devices in the extracted netlist, which the new
   layout changed, so the 20 samples are a new draw. `signoff sim ... offset --samples 2` of
   1c82baf (the old core) and of 828d947 gave -0.77 and +0.02 against -1.55 and +0.64 LSB for
-  samples 1 and 2. The nominal offset of the extracted core is -0.12 LSB.
+  samples 1 and 2. Without mismatch the extracted core's offset is -0.12 LSB (our `signoff sim
+  ... offset --samples 0` of 828d947).
 - **The latch pair is the whole offset.** In our ngspice runs of copies of the offset deck
   (schematic of 828d947, tt, 8 seeds), with mismatch left on one group of devices at a time
   (mm_ok = 0 on the rest), the latch pair gave 0.578 LSB rms, every device of vt_comp together
@@ -270,8 +272,7 @@ the third is our sweep of ba9a799 with an analog breakpoint on both clock edges;
   each latch node (8.1 fF of it to VSS), which took the baseline from 38.2 to 53.5 ns. Scaling
   each schematic figure by its latch node capacitance with and without that wiring (our
   estimate, not a run), 1u/6u would decide in about 63 ns and 1u/7u in about 75 ns, against
-  60 ns. A
-  smaller W/L, which lowers gm/I, raises the latch level, and ix already reaches 1.95 V on the
+  60 ns. A smaller W/L, which lowers gm/I, raises the latch level, and ix already reaches 1.95 V on the
   schematic and 1.98 V extracted at slow, -40 C, against VDDA - 1.0 V = 2.0 V. So the latch
   stays 1u/5u and row comparator_offset stays in `signoff/pending` with its figure. A fix needs
   another comparator (a preamplifier, or a latch that stores its offset) or a wider linear

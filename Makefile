@@ -36,7 +36,10 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/vt_core.gds doc/vt_core.png
 
 test:
-	tclsh tests/run.tcl
+	tclsh tests/run.tcl; figures=$$?; \
+	python3 -m unittest discover -s tests -p 'test_*.py' -v; procedures=$$?; \
+	tclsh tests/logic_flow.tcl; logic=$$?; \
+	test $$figures -eq 0 && test $$procedures -eq 0 && test $$logic -eq 0
 
 # One whole-circuit run at 27 C, typical: prints each kept code and the temperature.
 convert: rtl
@@ -64,3 +67,29 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# LOGIC AND FLOW
+# vt_top and the conversion control; build/rtl/vt_ctrl.vvp stays vt_ctrl alone for d_cosim.
+TOP_RTL    := $(RTL) rtl/vt_top.sv
+LATCH_RTL  ?= $(TOP_RTL)
+LATCH_TOP  ?= vt_top
+
+.PHONY: logic latches flow
+
+# The self-checking bench and the reset test, with their figures.
+logic:
+	tclsh tb/logic.tcl build/logic
+
+# Fails if Yosys infers a latch, before or after mapping. read_slang turns an incomplete
+# always_comb into a combinational loop instead of a latch, so check -assert fails on loops.
+LATCH_CHECK = read_slang $(LATCH_RTL) --top $(LATCH_TOP); proc; \
+  select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr; synth -top $(LATCH_TOP); \
+  select -assert-none t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_*; check -assert
+
+latches:
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/latches.log -p '$(LATCH_CHECK)'
+
+# The stock OpenROAD flow on vt_top and its sign-off timing; NUM_CORES defaults to nproc.
+flow:
+	tclsh flow/flow.tcl build/flow

@@ -41,7 +41,8 @@ the repository.
 - **Hold voltages moved with the solver's settings.** In our own runs of the shaper the residue
   moved with `reltol` and with the maximum step at `reltol = 1e-4`, while `chgtol` made no
   difference. The shaper and holder benches use `reltol = 2e-5`, where the residue had stopped
-  moving in those runs, and KLU, which halves their run time.
+  moving in those runs, and KLU, which halves their run time. The shaper bench also sets
+  `trtol = 100` (below, sign-off cost).
 - **The top bench stopped at 2.78 us at 27 C** with "timestep too small" reported in Q1 of
   vt_bgcore, although every node of vt_bgcore was still. One Newton step failed for good on a
   digital edge with the default sparse solver; with KLU (`.option klu`) the run passes that
@@ -106,6 +107,28 @@ the repository.
   it about a third more, so the budget stays open (`signoff_cost` in `signoff/pending`): in the
   clean-clone CI run of 828d947 the top bench took 47.6 CPU-minutes for three runs against 34.5
   in that of 0f1a09b, and all benches about 125.
+- **The shaper bench took 1.6 to 1.7 CPU-minutes a run, 38 of the sign-off's minutes in 23
+  runs.** A profile of one tt run (ngspice `rusage`, 96.8 CPU-s, extracted core) put 80% of the
+  time in device evaluation. Each phase edge cost 110 to 260 time steps of 5 to 100 ps, the
+  edges made up about 80% of the 9,516 accepted steps, and 26% of all steps were rejected by the
+  truncation-error test (itl4 = 30 changed nothing, so Newton was not the cause). CPU times moved
+  10 to 30% with the load of other runs, so each pair below ran side by side. Our `signoff sim`
+  runs of the shaper bench on f776302, extracted:
+  1. `trtol = 50`: 67.3 instead of 105.5 CPU-s at tt, residue 0.1213 against 0.1209 LSB. Close to
+     the target only on a quiet machine, so it gave way to attempt 3.
+  2. `trtol = 50` and no 32-tick warm-up conversion: 51.5 CPU-s, but the residue moved to 0.1223,
+     0.2757 and 0.0492 LSB at tt, slow and fast (+0.037 and -0.036 LSB at slow and fast). The
+     warm-up's held residue is part of conversion 1's input (-0.12 LSB at tt, -0.49 LSB at slow),
+     and no fixed `.ic` value sets the holder's gate to the 0.3 mV that this takes at every
+     corner. Not kept.
+  3. `trtol = 100`: 57.6, 53.4 and 53.8 CPU-s at tt, slow and fast against 104.2, 98.4 and
+     98.2, and residues of 0.1209, 0.2416 and 0.0819 LSB against 0.1209, 0.2389 and 0.0849 (tt
+     samples 1 and 2: 0.1281 and 0.1428 against 0.1281 and 0.1433). Direct runs at tt with trtol
+     14 to 100 scattered by about 0.0025 LSB with no trend. The time-step tolerance (trtol times
+     reltol, 2e-3) stays below ngspice's default of 7e-3, and Newton still works to reltol 2e-5.
+     Kept. A copy cut to 2.5 us still printed only its failure line.
+  A largest step of 4 ns saved 5% more, `noopiter` 0.2 s, and `gminsteps = 5` lost the operating
+  point; `maxord = 3` and `newtrunc` changed nothing in this build.
 
 ## Corner crossings (review finding F7)
 

@@ -11,7 +11,7 @@ CROSSINGS_BENCHES ?= startup stab dac levels comparator shaper
 SWEEP_OUT         ?= build/sweep
 CROSSINGS_OUT     ?= build/crossings
 
-.PHONY: all rtl test convert sweep crossings signoff clean
+.PHONY: all rtl test convert sweep trimmed crossings signoff clean
 
 all: rtl
 
@@ -43,8 +43,8 @@ test:
 
 # One whole-circuit run at 27 C, typical: prints each kept code and the temperature.
 convert: rtl
-	$(SIGNOFF) sim $(CONFIG) top --corner tt | tee build/convert.log
-	tclsh benches/convert.tcl build/signoff/veetad.sim.top/spec/top/tt/run.log
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/convert | tee build/convert.log
+	tclsh benches/convert.tcl build/convert/spec/top/tt/top.log
 
 # Whole-circuit runs at tt over the temperature range, one line a temperature.
 # A temperature that gives no figures is printed as such and fails the target; so does a row
@@ -55,6 +55,15 @@ sweep: rtl
 	  --out $(SWEEP_OUT) > $(SWEEP_OUT).log 2>&1; simulated=$$?; \
 	tclsh benches/sweep.tcl $(SWEEP_OUT) $(SWEEP_TEMPS) > $(SWEEP_OUT).txt; tabulated=$$?; \
 	cat $(SWEEP_OUT).txt; test $$simulated -eq 0 && test $$tabulated -eq 0
+
+# Review case R1: the top bench at slow and fast with the corner's 25 C trim word from the
+# model bench's search, against the model at the same word within 0.3 LSB.
+TRIMMED_CORNERS ?= slow fast
+TRIMMED_OUT     ?= build/trimmed
+trimmed: rtl
+	mkdir -p $(TRIMMED_OUT)
+	SIGNOFF=$(SIGNOFF) tclsh benches/trimmed.tcl $(TRIMMED_OUT) "$(TRIMMED_CORNERS)" > $(TRIMMED_OUT).txt; \
+	  judged=$$?; cat $(TRIMMED_OUT).txt; test $$judged -eq 0
 
 # Each block's shortest bench at the corner crossings of benches/crossings.toml.
 crossings:

@@ -3,7 +3,9 @@ holder: vt_core's reset conversions from a rail and residues at both ends of the
 * 1e14 ohm from every node to ground (10 fA at 1 V) lets the operating point converge
 * at every corner; the hold nodes are floating by design. Hold voltages must be right to
 * tens of uV, so the relative tolerance is 2e-5; KLU halves the run time.
-.option reltol=2e-5 klu rshunt=1e14
+* The time step is judged against trtol times reltol. The reset residue rose with trtol
+* (by 0.002 LSB at 30 and 0.006 LSB at 100 against the default of 7), so it stays at 30.
+.option reltol=2e-5 klu rshunt=1e14 trtol=30
 .param tk=15.625n
 
 * SUPPLIES

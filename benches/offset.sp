@@ -3,7 +3,10 @@ Veetad comparator: input offset by a search on the differential input current
 * The shaper's switch nodes float while its phases are low; 1 Tohm to ground on each
 * node gives the operating point a path (about 1 pA). KLU runs this deck a fifth
 * faster than the default solver, with the same figures to six digits.
-.option rshunt=1e12 klu
+* The figure comes from the trials' decisions and their input currents before pha falls,
+* so the time step is judged loosely (trtol = 100) and the trials take steps of up to 1 ns.
+* This cut a run by a fifth and moved the offset by at most 0.002 LSB in three samples.
+.option rshunt=1e12 klu trtol=100
 
 .param delta=0 vcm=1.3
 
@@ -186,7 +189,7 @@ while (pairs lt 4) & (found eq 0) & (bad eq 0)
     let dtry = dcentre + (2 * side - 1) * dhalf
     alterparam delta = $&dtry
     reset
-    tran 0.2n 100n
+    tran 0.2n 100n 0 1n
     let half = v(vdda)[0] / 2
     let split = v(xcore.xcomp.a) - v(xcore.xcomp.b)
     let dix = i(vmx) - i(vms)

@@ -48,7 +48,7 @@ foreach temperature [split $temperatures ","] {
     incr failures
     continue
   }
-  set log [file join [dict get $runs [expr {double($temperature)}]] run.log]
+  set log [file join [dict get $runs [expr {double($temperature)}]] top.log]
   if {[catch {exec tclsh $figures top $log 2>@1} output]} {
     puts [format "%-10s %-10s %-10.4f %-12s %-7s %s" $label - $nominal - - "no ([reason $log])"]
     incr failures

@@ -5,9 +5,11 @@ Veetad whole circuit: conversions at the corner temperature
 .include spice/veetad.spice
 
 * Codes need currents to about 1 nA in 2 uA, so reltol 1e-3 serves here and halves the run time.
+* ngspice sets trtol to 1 when the deck holds XSPICE devices; xtrtol restores the default 7,
+* which cut the run by a third with the same codes.
 * The switched-current hold nodes float at the operating point while every phase is low.
 * 1 Tohm from each node to ground gives them a path; it leaks about 1 pA a node.
-.option reltol=1e-3 rshunt=1e12 klu
+.option reltol=1e-3 rshunt=1e12 klu xtrtol=7
 
 .param tw4=1 tw3=0 tw2=0 tw1=0 tw0=0
 

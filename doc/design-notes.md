@@ -65,7 +65,7 @@ the repository.
   `dowhile` any more (checked with grep over benches/). Each measure is preset to an impossible
   value and tested before a figure is printed. Run once by hand from signoff's run folders at tt
   (2026-12-22): the shaper bench with its transient cut from 3.11 to 2.5 us, and the holder bench
-  cut from 5.16 to 4.5 us, each printed only its failure line and no figure.
+  cut from 5.16 to 4.5 us (its transient was 5.16 us then and is 6.41 us now), each printed only its failure line and no figure.
 - **The rppd "V(i1,c) voltage is greater than specified by vmax" warnings (review finding F10)**
   name vt_bgcore's R1 (e2 to VSS). In the start-up bench's logs at fast (27, -40 and 105 C, from
   `signoff sim`) they all come before "Starting dynamic gmin stepping",
@@ -129,6 +129,66 @@ the repository.
      Kept. A copy cut to 2.5 us still printed only its failure line.
   A largest step of 4 ns saved 5% more, `noopiter` 0.2 s, and `gminsteps = 5` lost the operating
   point; `maxord = 3` and `newtrunc` changed nothing in this build.
+- **The holder, offset and comparator benches, the same lever.** Paired runs on f776302 with
+  vt_core extracted, `signoff sim` of the changed deck beside a direct run of the same `run.sp`:
+  1. Holder, `trtol = 30`: 138.6, 139.5 and 140.0 CPU-s at tt, slow and fast against 196.5,
+     198.6 and 197.6. reset_lsb 0.4112 against 0.4090 at tt and 0.3171 against 0.3185 at fast,
+     range_err_lsb 0.0525 against 0.0535 and 0.0620 against 0.0620. At slow the bench still
+     refuses (conversion 3 reaches +2.4805 LSB, +2.4768 before). Unlike the shaper's, the reset
+     residue rose steadily with trtol (0.4090, 0.4112, 0.4121 and 0.4146 LSB at 7, 30, 50 and
+     100), so we went no looser than 30. Kept.
+  2. Offset, `trtol = 100` and a largest step of 1 ns in the two 100 ns trials: 24.3 against
+     31.4 CPU-s a sample, offsets of -1.5435, 0.6406 and -0.3529 LSB against -1.5455, 0.6415
+     and -0.3532 in samples 1 to 3. What is left is the six operating points and reloads of a
+     sample (about 18 of 30 CPU-s). Kept. With trtol 100 the 1 ns step does save time, which it
+     did not alone (attempt 3 above).
+  3. Comparator, `trtol = 20`: 204.9 against 216.5 CPU-s at slow (inside the load scatter), with
+     decision times of 40.279 and 53.500 ns against 40.267 and 53.460. Its 0.2 ns largest step
+     holds each 500 ns decision run to 2,500 steps whatever trtol is. Not kept.
+  Cut-short copies of the holder (4.5 us) and offset (trials of 90 ns) decks printed only their
+  failure lines.
+
+## Model and agreement (review findings F12, F19, F20, F21)
+
+- **What moves the loop's mean (F20).** A copy of the top deck with ammeters on ix, isar and
+  ires, schematic core, at slow (-40 C) and fast (105 C) on 70dac52, gave loop means of 0.8125
+  and 14.375. Held static at the same operating point in the loop, I_X - I_SAR gave 0.818 and
+  14.352, and the mean residue error was -0.009 and -0.031 LSB. So the shaper does not move the
+  mean. At fast the shift is the front end's own transfer where it works in the loop: I_PTAT
+  and I_REF both drop by about 4.4 nA there (which cancels), and the DAC gives about 79.6 nA a
+  code against irefd / 2 = 80.25 nA (-0.8%, +0.11 LSB at code 14), because its output sits at
+  the core's sampling level (1.5 V at fast, 1.8 V at slow), not where the trim and DAC benches
+  hold it. The characterisation therefore loads vt_bgcore and vt_dac with the comparator's
+  input buffers, and takes the rest in the loop itself.
+- **The term as characterised.** `sample_shift(T)` is I_X - I_SAR in the loop at the instant
+  the samplers open, less what the block deck predicts. It is +0.034 LSB at -40 C and +0.145 to
+  +0.18 LSB at 105 C at every corner. Part of it is the DAC's final code, which arrives at tick 0
+  of RES and has not fully settled when ph1 falls. The -1.0 nA that the ammeters read at code 0
+  is dynamic too: the block deck's static code-0 current (`dac_zero`) is a few fA at every corner.
+- **One sample's cost (F19).** The core deck at tt, one temperature, every conversion deciding,
+  took 125 CPU-s at the header's reltol 1e-4 and 59 CPU-s at 1e-3, which moved the residue
+  offset by 0.003 LSB. chgtol 1e-13 (48 CPU-s) moved the slow residue offset by 0.04 LSB and stopped
+  a fast run with "timestep too small"; trtol 20 (51 CPU-s) also moved it by 0.04 LSB; a largest
+  step of 20 ns stopped with "timestep too small" in Q1 of vt_bgcore. None was kept. The bench
+  takes the core at -40 and 105 C, linear between, in one ngspice process, starting settled at
+  tick 1 of a reset conversion with `.ic` only on the holder's gate and the latches.
+  Interpolating the core terms costs at most 0.03 LSB at tt, 27 C (-0.074 against -0.044 LSB
+  measured). A third temperature would cost about 110 CPU-s a sample.
+- **Quiet decision cycles read low.** Conversions whose codes were forced without a decision read
+  the sample 0.02 to 0.05 LSB low and moved the residue by about 0.03 LSB. The conversion whose
+  residue and shift are measured now decides in cycles 3 and 4, which matches deciding in all
+  four to 0.001 LSB at tt.
+- **The model stopped before reset** with "no table 2 key 0": phase edges reached it while the
+  trim word was still unknown. It ignores edges until the trim word, the code and phs are known.
+  `$isunknown` of a concatenation returned 1 in Icarus 13 for known values, so the model tests
+  the reduction XOR against x instead.
+- **The noise deck fell back to a transient operating point** at tt, -40 and 105 C with rshunt
+  1e14, because the holder's gate floats while ph2 is low. rshunt 1e10 and a nodeset on that gate
+  define it; the noise at -40 C stayed at 5.169 nA either way.
+- **Test expectations.** Three known answers in the first model tests were wrong (a reading of
+  58 at -40 C is -0.031 K, not +0.088 K) and the ideal parameter set had words 15 and 17 the wrong
+  way round for a trim that lowers the reading as the word rises. Both were fixed before any
+  figure was taken from them.
 
 ## Corner crossings (review finding F7)
 

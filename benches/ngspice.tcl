@@ -25,18 +25,22 @@ proc ngspice_run {deck log} {
 
 # VERDICT
 # What voids a run: an error, an initial condition or nodeset on a node that does not exist,
-# an operating point found only by the transient fallback, or a transient that stopped.
+# a device parameter out of its model's range, an operating point found only by the
+# transient fallback, or a transient that stopped.
 # Returns an empty string for a clean log.
 proc ngspice_problem {text} {
   foreach {pattern what} {
-    {(?mi)^\s*error\b[^=\n]*$}                              "an error"
-    {(?mi)simulation\(s\) aborted|interrupted due to error} "an aborted analysis"
+    {(?mi)^\s*(error|fatal)\b(?!\s*=)}                      "an error"
+    {(?mi)simulation\(s\) aborted|interrupted due to error}    "an aborted analysis"
     {(?mi)timestep too small}                               "a time step too small"
     {(?mi)(ic|nodeset) on non-existent node}                "an initial condition on a node that does not exist"
     {(?mi)specify an existing element for \.(ic|nodeset)}   "an initial condition on an element that does not exist"
     {(?mi)no such node}                                     "a node that does not exist"
+    {(?mi)^\s*warning from checkvalid}                      "a parameter out of its model's range"
+    {(?mi)^\s*warning: (upper|lower) limit}                 "a parameter at its model's limit"
     {(?mi)transient op started}                             "an operating point found only by the transient fallback"
     {(?mi)no such vector|vector [^\n]* not found}           "a missing vector"
+    {(?mi)undefined parameter|unable to open}               "a missing parameter or file"
   } {
     if {[regexp -- $pattern $text found]} {
       return "$what ('[string trim $found]')"

@@ -258,3 +258,85 @@ figure.
        with "timestep too small" just after a rising clock edge whatever the solver settings; an
        analog breakpoint on every rising clock edge in the top bench (Vbkpt) fixed it. The vmax
        warnings come only from operating-point iterates, never from a transient.
+
+Review of the drawn core
+------------------------
+
+The core was then drawn and extracted, and a review of that step and of the plan for the rest
+found the cases below. F13 to F18 and F22 to F24 wait for the core's next circuit and layout and
+are open; each stands in ``signoff/pending`` under the row that it misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F13
+     - vswp, the low rail of the fine switch and its dummy, rests near 0.15 V (0.3 V extracted)
+       instead of three PMOS diodes below VDDA, because XV2 and XV3 have their bodies on VDDA.
+       The fine switch swings almost rail to rail, so its channel charge and its gate-line
+       coupling into gf are about twice what the design assumed.
+     - misses ``residue``
+     - Own wells for the diodes (body to source) or fewer diodes, with vswp read at every
+       corner.
+     - Open: the shaper bench at three corners, with vswp recorded.
+   * - F14
+     - The layout script places spines and tracks automatically (about 1,400 lines) and puts
+       switch gate lines beside hold nodes. 0.01 fF of imbalance between pfr and pfd at gf is
+       worth 0.05 LSB, and four placements took the extracted error from 1.30 to 0.121 LSB at
+       tt while slow got worse (0.239 LSB).
+     - misses ``residue``, ``residue_mismatch``
+     - Each memory cell drawn by hand as one compact cell with its switch, dummy and
+       capacitor, the hold node shielded, the wiring listed by hand, and a fine copier with a
+       fifth of today's gm at its gate.
+     - Open: rows ``residue`` and ``residue_mismatch`` on the extracted core.
+   * - F15
+     - The latch pair gives 0.58 LSB rms of offset, worst -1.55 LSB of 20 samples against
+       +-1.5 LSB, and longer latches decide too slowly once drawn.
+     - misses ``comparator_offset``
+     - Offset storage on the latch or a gain stage before it. The shaper's range stays.
+     - Open: rows ``comparator_offset`` (20 samples) and ``comparator``, extracted.
+   * - F16
+     - The residue trajectory is 1.31 LSB at 35 C and 1.50 LSB at 65 C in the tt sweep, where
+       an ideal first-order loop stays under 1 LSB.
+     - hides faults
+     - The cause shown in a run, then fixed with F13 to F15.
+     - Open: ``make sweep`` with no row missed at any temperature.
+   * - F17
+     - The holder bench gives no figure at slow: its conversion 3 reaches +2.48 of the
+       +2.5 LSB that it must pass.
+     - hides faults
+     - The bench drives past both ends of the range with margin at every corner.
+     - Open: rows ``residue_range`` and ``residue_reset`` at three corners.
+   * - F18
+     - VDDA current rose from 23.1 to 30.4 uA, 8.0 nJ a frame against the 10 nJ stretch row
+       and the 25 uA target. The shaper holds about twelve bias branches.
+     - degrades margin
+     - The redesign of the shaper and comparator keeps VDDA at or below 25 uA at tt.
+     - Open: row ``supply_current`` and stretch row ``energy``.
+   * - F22
+     - The 20-sample sigma of the residue is 0.017 LSB on the schematic, from threshold
+       mismatch of the sampler switches, which no fix of the copier touches. At 0.035 LSB
+       nominal all 20 samples pass in about 1.5% of draws.
+     - misses ``residue_mismatch``
+     - A fine second sampling step for both samplers.
+     - Open: row ``residue_mismatch`` (20 samples, extracted).
+   * - F23
+     - +-1.0 LSB in 20 samples needs a sigma of at most 0.36 LSB, about 2.6 times today's latch
+       area, and 1u/7u (0.456 LSB rms) already takes 57.3 ns at slow, 105 C on the schematic.
+     - misses ``comparator_offset``
+     - Offset storage on the latch or a gain stage before it, sized for 0.35 LSB, with the
+       54 ns budget counting the load that it adds.
+     - Open: rows ``comparator_offset`` and ``comparator``, extracted.
+   * - F24
+     - The whole-circuit deck reaches its operating point only through gmin stepping, with a
+       singular matrix at a floating node of the shaper (hi at fast, lh3 of latch H
+       elsewhere), so outside the three corners a run can stop before its first step.
+     - hides faults
+     - No floating internal node in the core's latches and stacks, and the whole circuit shown
+       converting at slow and fast at both ends and the middle of the temperature range.
+     - Open: ``make sweep`` over the three corners, recorded.

@@ -131,9 +131,11 @@ class Converter:
         self.stored = (word, offset)
 
 
+# The inaccuracy is the error of the reading without electronic noise, which row resolution
+# judges on its own; with noise, the extremes of 30 single readings would add about 0.3 K.
 def sweep(model, word, offset):
     step = SWEEP_C[1] - SWEEP_C[0]
-    douts = model.run(SWEEP_C[0], word, offset, frames=1, points=len(SWEEP_C), step=step)[1]
+    douts = model.run(SWEEP_C[0], word, offset, frames=1, points=len(SWEEP_C), step=step, noise=0.0)[1]
     return dict(zip(SWEEP_C, douts))
 
 

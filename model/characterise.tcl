@@ -1,3 +1,5 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
 # RANGE
 set sweep_start -40
 set sweep_stop 105
@@ -23,38 +25,10 @@ proc environment {name} {
 }
 
 # NGSPICE
-# Runs a deck, passes ngspice's output through and keeps it in a log. Any error, a missing
-# initial-condition or nodeset node, a parameter out of its model's range or an operating
-# point found only by the transient fallback fails the run.
+source [file join $root benches ngspice.tcl]
+
 proc ngspice {deck log} {
-  set channel [open "|ngspice -b [list $deck] 2>@1" r]
-  set text ""
-  while {[gets $channel line] >= 0} {
-    puts $line
-    append text $line "\n"
-  }
-  set status [catch {close $channel} message]
-  set handle [open $log w]
-  puts -nonewline $handle $text
-  close $handle
-  if {$status} {
-    fail "ngspice stopped on [file tail $deck] ($message); see $log"
-  }
-  foreach {pattern what} {
-    {(?mi)^\s*(error|fatal)\b(?!\s*=)}                   "an error"
-    {(?mi)simulation\(s\) aborted|interrupted due to error} "an aborted analysis"
-    {(?mi)timestep too small}                            "a time step too small"
-    {(?mi)non-existent node}                             "an initial condition on a node that does not exist"
-    {(?mi)^\s*warning from checkvalid}                   "a parameter out of its model's range"
-    {(?mi)^\s*warning: (upper|lower) limit}              "a parameter at its model's limit"
-    {(?mi)transient op started}                          "an operating point found only by the transient fallback"
-    {(?mi)no such vector|undefined parameter|unable to open} "a missing vector, parameter or file"
-  } {
-    if {[regexp -- $pattern $text found]} {
-      fail "ngspice reports $what in [file tail $deck] ('[string trim $found]'); see $log"
-    }
-  }
-  return $text
+  return [ngspice_run $deck $log]
 }
 
 # Columns of a file written by wrdata with wr_singlescale and wr_vecnames, as a dict of

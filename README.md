@@ -124,8 +124,29 @@ as well when `signoff sim` finds a row missed at any temperature):
     make sweep
     make crossings
 
-The tests, as CI runs them (RTL and layout build, `signoff run` on every configuration, the
-pending list, and the tests of the bench figure scripts):
+The top bench at slow and fast with the trim word that the model bench's search finds at that
+corner, against the model at the same word within 0.3 LSB (review case R1):
+
+    make trimmed
+
+The logic bench and reset test around the model's ideal front end, the latch check of the
+logic, and the stock OpenROAD flow on vt_top with its sign-off timing:
+
+    make logic
+    make latches
+    make flow
+
+The datasheet's plots, from a sign-off run's folder (gnuplot):
+
+    tclsh doc/plots.tcl build/signoff/veetad doc
+
+The tests (`tests/run.tcl` for the figure scripts, the Python tests of the trim procedure and
+the model bench, `tests/logic_flow.tcl` for the logic and flow figures):
+
+    make test
+
+CI runs all of it in order (RTL and layout build, `signoff run` on every configuration, the
+pending list, `make test`):
 
     bash .ci/run
 
@@ -135,17 +156,23 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 `signoff/veetad.toml` (the macro) and `signoff/vt_core.toml` (the drawn core). Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
 `signoff/pending`. The benches also need ngspice 45 with its Icarus co-simulation library
-(d_cosim), Icarus Verilog 13, Tcl 8.6 and the ihp-sg13g2 kit under `$PDK_ROOT`. The layout needs
-Magic with the kit's device generators, netgen and KLayout.
+(d_cosim), Icarus Verilog 13, Tcl 8.6, Python 3 and the ihp-sg13g2 kit under `$PDK_ROOT`. The
+layout needs Magic with the kit's device generators, netgen and KLayout; the logic needs Yosys
+with read_slang, and the flow OpenROAD-flow-scripts under `$FLOW_HOME`. The plots need Debian's
+gnuplot, which CI does not run.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
 | `spice/` | one subcircuit a file; `veetad.spice` is the analog top |
-| `benches/` | ngspice decks, `figures.tcl` (the top, comparator, shaper, offset, DAC and trim figures from each deck's raw lines), and the sweep and crossings scripts |
-| `rtl/` | conversion control: `vt_seq`, `vt_sar`, `vt_dec` in `vt_ctrl` |
+| `benches/` | ngspice decks, the top bench's command (`top.tcl`), `figures.tcl` (the top, comparator, shaper, offset, DAC and trim figures from each deck's raw lines), `ngspice.tcl` (batch runs and their verdict for command benches), and the sweep, trimmed and crossings scripts |
+| `rtl/` | conversion control (`vt_seq`, `vt_sar`, `vt_dec` in `vt_ctrl`) and the register port `vt_top` |
+| `tb/` | the self-checking logic bench and the reset test, and their command bench |
+| `model/` | the real-number model `veetad_model.sv`, its runner, its characterisation `characterise.tcl` and the model bench `bench.py` |
+| `trim/` | the production trim search `trim.py` |
+| `flow/` | the OpenROAD flow configuration, constraints and the flow's command bench |
 | `layout/` | `vt_core.tcl`, the Magic script that draws vt_core, and `picture.py` |
 | `signoff/` | `veetad.toml`, `vt_core.toml`, the copies of the specification's limits, `pending` |
-| `tests/` | tests of `benches/figures.tcl` (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | `design_review.rst`, `design-notes.md`, `vt_core.png` |
+| `tests/` | tests of the figure scripts, the trim procedure, the model bench and the logic and flow figures (inputs in `tests/cases/`), and the planted faults (`tests/faults/`) |
+| `doc/` | `datasheet.md` and its plots (`plots.tcl`), `design_review.rst`, `design-notes.md`, `vt_core.png` |

@@ -190,6 +190,31 @@ the repository.
   way round for a trim that lowers the reading as the word rises. Both were fixed before any
   figure was taken from them.
 
+- **Review case R1, `make trimmed`.** On 72400d7 (our run, vt_core extracted) the model bench's
+  search chose word 12 at slow and 17 at fast. With those words the top bench gave mean codes of
+  1.3125 at slow (-40 C) and 14.3125 at fast (105 C), and the model at the same words 1.1875 and
+  14.375: 0.125 and 0.0625 LSB apart, against 0.3 LSB. Both met.
+- **The trimmed inaccuracy misses by about 0.7 K.** In our `signoff sim` runs of the model bench
+  on 72400d7 (12 samples at tt and fast) the mean plus 3 sigma of the largest error is 4.53 C at tt
+  and 4.62 C at fast, and the mean minus 3 sigma of the smallest is -4.75 and -4.26 C, against
+  +-4.0 C. The nominal runs read +1.75 / -1.41 C at tt and +1.75 / -1.23 C at fast, and the
+  samples scatter by about 1 K (1 sigma) at both ends. The errors are mostly a slope through the
+  trim point (datasheet plot). The extracted core's residue error is 0.09 to 0.17 LSB a sample
+  (1 to 2 K) and changes with temperature, and the sampling shift grows from +0.03 LSB at -40 C to
+  +0.15 to +0.18 LSB at 105 C (1.4 K of slope), neither of which the one-point trim of R2 can take
+  out. Reading the sweep without electronic noise changed the 3 sigma figures by less than 0.1 K.
+  The rows stay in `signoff/pending`; the core is mended next.
+- **At slow the holder fails at 105 C.** The model bench's characterisation of the extracted core
+  at ss, 3.0 V, 105 C found the holder returning -0.88 to -1.0 LSB whatever its input, five
+  conversions in a row, with h and gh at 2.31 V and hs at 3.0 V (our run of the characterisation's core deck at
+  that point, on the circuit of 72400d7). The slow model figures carry it:
+  the nominal slow run reads +3.41 / -4.95 C trimmed. The top bench at slow, 105 C could not
+  confirm it: its operating point failed ("Transient op failed, timestep too small"), which is
+  review finding F24.
+- **The untrimmed stretch rows are out of reach by design.** 12 samples scatter the untrimmed
+  error by about 6 K (1 sigma), close to the 7.6 K PTAT gain scatter that the trim range was sized
+  for, so 3 sigma is 14 to 23 K against +-8 C. The rows gate nothing and are printed as missed.
+
 ## Corner crossings (review finding F7)
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply,

@@ -1,0 +1,132 @@
+# Veetad temperature sensor
+
+Veetad converts the die temperature to a 10-bit word every 80 us. An npn13G2 PTAT/CTAT core
+gives I_PTAT and a temperature-flat reference I_REF. A 4-bit current-mode SAR compares
+I_PTAT with I_REF plus a binary PMOS DAC, and the residue current of each conversion is fed
+back into the next one (first-order error feedback). A sinc1 decimator sums 64 codes into
+dout. A one-point trim at 25 C sets the core's V_BE/R resistor R2 by a 5-bit word, and the
+remaining error is stored as a digital offset. The analog supply is 3.3 V, the logic 1.2 V.
+
+The design follows "An Area-Efficient Smart Temperature Sensor Based on a Fully Current
+Processing Error-Feedback Noise-Shaping SAR ADC in 180-nm CMOS" (sections II to IV). Every
+analog block is hand-written SPICE on the IHP SG13G2 kit, and the comparator and noise shaper
+are drawn together as one core, vt_core.
+
+## Pins and supplies
+
+The analog macro `veetad` (`spice/veetad.spice`):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VDD | supply | 1.08 to 1.32 V | logic supply of the level shifters |
+| VSS | supply | 0 V | common ground |
+| pha phb phs ph1 php phf ph2 | in | VDD | conversion phases from vt_ctrl |
+| d3 d2 d1 d0 | in | VDD | DAC code |
+| t4 t3 t2 t1 t0 | in | VDD | trim word of R2 |
+| cmp | out | VDD | comparator decision |
+
+The logic `vt_top` (`rtl/vt_top.sv`) wraps the conversion control `vt_ctrl` with a register
+port for a microcontroller bus:
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 64 MHz conversion clock |
+| rst_n | in | asynchronous reset, released on the clock |
+| address[2:0] | in | register address |
+| write_data[15:0], write_enable | in | register write, taken on the clock edge |
+| read_enable, read_data[15:0] | in, out | register read, data valid one clock later |
+| irq | out | result ready, when enabled |
+| cmp | in | decision from the macro |
+| pha phb phs ph1 php phf ph2, dac[3:0], trim[4:0] | out | to the macro |
+
+## Transfer
+
+The mean code of the SAR is 15 (T + 50 C) / 165 K, so one code is 11 K and the range
+-40 to 105 C sits 0.9 code inside both ends. dout is the sum of 64 codes minus the stored
+offset, so
+
+    T = -50 C + dout x 165 K / 960
+
+dout = 960 (115 C) and above is flagged as over range. At 27 C and typical process the
+currents are I_PTAT = 2.0 uA x T / 300 K, I_REF = I_PTAT(-50 C) = 1.488 uA, and one DAC LSB
+is 73.3 nA.
+
+## Conversion timing
+
+A conversion is 80 ticks of the 64 MHz clock (1.25 us): cycles 1 to 3 of 16 ticks decide
+bits 3 to 1, cycle 4 of 15 ticks decides bit 0, and the RES cycle of 17 ticks samples the
+residue. 64 conversions make one frame of 80 us. Phases are registered in `rtl/vt_seq.sv`:
+
+| cycle | pha | phb | phs | ph1 | php | phf | ph2 | cmp taken |
+|---|---|---|---|---|---|---|---|---|
+| 1 to 3 (ticks 0 to 15) | 0 to 7 | 12, 13 | | | | | high | tick 14 |
+| 4 (ticks 0 to 14) | 0 to 6 | 11, 12 | | | | | high except 14 | tick 13 |
+| RES (ticks 0 to 16) | high | | 1 to 6 | 1 to 5 | 7 to 9 | 10 to 14 | 16 | |
+
+The DAC takes each trial code at tick 0 of its cycle and the final code at tick 0 of RES.
+Reset, and every change of the trim word, start two reset conversions (ph1 without phs),
+which set the holder to its bias point, and the decimator discards its first frame.
+
+## Registers
+
+| address | name | bits | reset | function |
+|---|---|---|---|---|
+| 0 | CTRL | 0 CONT, 1 START, 2 IE | 0 | CONT converts frame after frame; START requests one frame while idle; IE enables irq |
+| 1 | STATUS | 0 READY, 1 OVER, 2 BUSY, 3 OVERRUN | 0 | READY is cleared by a read of DATA; writing 1 to bit 3 clears OVERRUN |
+| 2 | DATA | 9:0 dout, 10 over | 0 | last result |
+| 3 | TRIM | 4:0 | 16 | R2 trim word |
+| 4 | OFFSET | 10:0 | 0 | offset subtracted from the sum of 64 codes, two's complement |
+
+The converter is held in reset while neither CONT nor START is set, so each start runs the
+two reset conversions and discards its first frame: the first result comes 160 us and about
+2.5 us after the start. A result that is not read before the next one sets OVERRUN.
+
+## Trim procedure
+
+The tester holds the part at a reference temperature between 15 and 35 C (nominally 25 C)
+and runs `trim.trim()` of `trim/trim.py` through a small converter interface: `read(word)`
+writes TRIM, waits for a fresh frame and returns dout with OFFSET at 0, and `store(word,
+offset)` writes both registers to the part's non-volatile store.
+
+1. Words 0 and 31 are read first; the target dout must lie between their readings.
+2. The word is found by binary search on the mean of 16 readings a word (about 1.3 ms).
+3. Every reading must be an integer from 0 to 1023, and a higher word must not read above a
+   lower one by more than five sigma of the reading noise; otherwise the trim fails.
+4. The offset is the rounded difference between the chosen word's mean and the target, in
+   11 bits.
+
+A failed trim raises `TrimError` with the reason and stores nothing.
+
+## Model
+
+`model/veetad_model.sv` is a real-number model of the analog front end around the project's
+own `vt_ctrl`, for chip simulation. Per conversion it computes
+
+    I_X   = I_PTAT(T) + I_RES
+    I_SAR = I_REF(w, T) + irefd(w, T) / 2 x (sum of the set bits' weights) + dac_zero(T)
+    cmp   = (I_X - I_SAR > comparator offset), taken while phb is high
+    I_RES = d(T) + (1 + g(T)) x (I_X* - I_SAR* + n), clamped to the holder's range
+
+where I_X* and I_SAR* are the sampled currents, which include the in-loop sampling shift
+`sample_shift(T)`, and n is a seeded Gaussian draw of the electronic noise a conversion.
+Every parameter comes from `model/characterise.tcl`, which simulates vt_bgcore and vt_dac
+(a `.dc temp` sweep from -40 to 105 C at words 0, 16 and 31, the DAC bits loaded by the
+comparator's input buffers), the extracted vt_core in the conversion loop at -40 and 105 C,
+and one `.noise` run, at the run's own corner and mismatch sample.
+
+- The electronic noise is a `.noise` estimate: the noise of the two sampler gates in the
+  sampling phase, referred to the input current and integrated to an rms value a conversion.
+  ngspice has no periodic noise analysis, so the noise of the switching itself is not in it.
+- The noise of the shaping comes from the model's own loop. Its residue trajectory over the
+  16 kept conversions must agree in size with the top bench's (plot below).
+- The core terms are linear between -40 and 105 C. At tt, 27 C the interpolated residue offset
+  was -0.074 LSB against -0.044 LSB measured, so the interpolation costs up to about 0.35 K.
+- The residue gain is characterised only in the top bench's run, at the corner's own
+  temperature (+0.013 at tt, -0.019 at slow, +0.068 at fast). A sampled run of the model
+  bench leaves it at zero, which moves a reading by at most about 0.07 LSB (0.8 K).
+- The comparator offset is known to +-0.5 LSB, because the characterisation forces codes;
+  within the loop it moves the mean by at most 1/16 LSB. The holder's clamps are the design's
+  +2.5 and -1.5 LSB, not characterised.
+- The inaccuracy rows read the model without electronic noise, one frame a temperature every
+  5 K, after the trim procedure has run on noisy readings; row resolution judges the noise.

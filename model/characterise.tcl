@@ -582,6 +582,16 @@ proc plan {mean gain} {
   return $conversions
 }
 
+# vt_bgcore and vt_dac wired as in veetad, with ammeters on iptat, iref, irefd and the DAC output.
+proc front_end {} {
+  return "Xbg vdda 0 t0 t1 t2 t3 t4 iptat iref irefd ibias vt_bgcore
+Vmu dref irefd 0
+Xdac vdda 0 dref b3 b3n b2 b2n b1 b1n b0 b0n dout vt_dac
+Vmp iptat ix 0
+Vmr iref isar 0
+Vmd dout isar 0"
+}
+
 # CORE DECK
 # The front end as veetad wires it, the extracted core included, with ammeters on
 # iptat, iref, the DAC output and ires. The phases come from vt_seq's tick table through
@@ -633,12 +643,7 @@ proc core_deck {path header netlist stdcells vlogic temps plans nodes} {
 [string map {"Vd3 d3s 0 0" "Vd3 d3s 0 pwl(0 0)" "Vd2 d2s 0 0" "Vd2 d2s 0 pwl(0 0)" "Vd1 d1s 0 0" "Vd1 d1s 0 pwl(0 0)" "Vd0 d0s 0 0" "Vd0 d0s 0 pwl(0 0)"} [logic_inputs 16 0 $vlogic]]
 
 * BLOCKS
-Xbg vdda 0 t0 t1 t2 t3 t4 iptat iref irefd ibias vt_bgcore
-Vmu dref irefd 0
-Xdac vdda 0 dref b3 b3n b2 b2n b1 b1n b0 b0n dout vt_dac
-Vmp iptat ix 0
-Vmr iref isar 0
-Vmd dout isar 0
+[front_end]
 
 * PHASES
 [join $phases "\n"]
@@ -848,12 +853,7 @@ proc noise_deck {path header netlist stdcells vlogic temps codes nodes} {
 [logic_inputs 16 0 $vlogic]
 
 * BLOCKS
-Xbg vdda 0 t0 t1 t2 t3 t4 iptat iref irefd ibias vt_bgcore
-Vmu dref irefd 0
-Xdac vdda 0 dref b3 b3n b2 b2n b1 b1n b0 b0n dout vt_dac
-Vmp iptat ix 0
-Vmr iref isar 0
-Vmd dout isar 0
+[front_end]
 
 * PHASES
 [join $phases "\n"]

@@ -7,9 +7,10 @@ if {$out eq "" || $temperatures eq ""} {
 }
 
 # RUN FOLDERS
-# Each run of the top bench is found by the temperature in its deck.
+# Each run of the top bench is found by the temperature in the header that signoff gave it;
+# its ngspice output is top.log in the same folder.
 set runs [dict create]
-foreach deck [glob -nocomplain -directory [file join $out spec top] */run.sp] {
+foreach deck [glob -nocomplain -directory [file join $out spec top] */header.spice] {
   set channel [open $deck r]
   set text [read $channel]
   close $channel

@@ -155,8 +155,10 @@ A second reading of the plan and the specification found one more case, which he
      - Row ``convert_unsaturated`` of the project's own configuration: at slow and fast the top
        bench must show at least two different codes. With the model, that corner's 25 C trim word and a
        mean within 0.3 LSB of an unsaturated model are added.
-     - Row ``convert_unsaturated``: codes 0 and 1 at slow, 14 and 15 at fast. The run with the
-       corner's trim word and the model comparison are open (``convert_trimmed``).
+     - Row ``convert_unsaturated`` at slow and fast, and row ``model_agreement`` against that
+       unsaturated run. ``make trimmed`` on 72400d7: word 12 at slow and 17 at fast from the model
+       bench's search, mean codes 1.3125 and 14.3125 against the model's 1.1875 and 14.375
+       (0.125 and 0.0625 LSB, both met), recorded in the design notes.
 
 Review of the first cut
 -----------------------
@@ -263,8 +265,11 @@ Review of the drawn core
 ------------------------
 
 The core was then drawn and extracted, and a review of that step and of the plan for the rest
-found the cases below. F13 to F18 and F22 to F24 wait for the core's next circuit and layout and
-are open; each stands in ``signoff/pending`` under the row that it misses.
+found the cases below. F11, F12 and F19 to F21 are closed with the model, its characterisation and
+the top bench as a command bench; figures in their last column come from the clean-clone CI run
+that ``README.md`` reports unless another run is named. F13 to F18 and F22 to F24 wait for the
+core's next circuit and layout and are open; each stands in ``signoff/pending`` under the row
+that it misses.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +280,28 @@ are open; each stands in ``signoff/pending`` under the row that it misses.
      - Severity
      - Fix
      - Covered by
+   * - F11
+     - The sign-off would take about 230 CPU-minutes once the model came: a separate agreement
+       bench repeating the three extracted whole-circuit runs, 36 model samples at 1.5
+       CPU-minutes, and a fault aimed at a sampled row.
+     - blocks CI on a small machine
+     - One whole-circuit run a corner carries the agreement: the top bench is a command bench
+       that runs its deck through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and then the model
+       at the same corner, and prints ``top.model_diff_lsb`` and ``top.energy_nj``. The model's
+       fault aims at ``resolution``, three nominal runs.
+     - ``README.md`` run-time table: 144.5 CPU-minutes of benches (about 150 with the flow's
+       other cores) and 22 min 39 s on 8 cores; the top bench takes 11.1 minutes a corner with
+       its model, and the model's fault reruns the three nominal runs of ``resolution`` (4.0
+       minutes).
+   * - F12
+     - The reading moves at the corners (0.69 against 0.909 at slow, 14.44 against 14.09 at
+       fast on the extracted core), and a model with an ideal converter is 0.35 LSB off at fast.
+     - misses ``model_agreement``, hides inaccuracy
+     - The model takes the front end's currents in the loop, the in-loop sampling shift, the
+       residue offset, gain and reset and the comparator offset as functions of temperature at
+       its corner and sample (found by F20).
+     - Row ``model_agreement``: 0.0625 LSB at tt, slow and fast. The residue rows and the
+       trimmed inaccuracy (4.53 to 10.12 C at 3 sigma) stay open in ``signoff/pending``.
    * - F13
      - vswp, the low rail of the fine switch and its dummy, rests near 0.15 V (0.3 V extracted)
        instead of three PMOS diodes below VDDA, because XV2 and XV3 have their bodies on VDDA.
@@ -318,6 +345,39 @@ are open; each stands in ``signoff/pending`` under the row that it misses.
      - degrades margin
      - The redesign of the shaper and comparator keeps VDDA at or below 25 uA at tt.
      - Open: row ``supply_current`` and stretch row ``energy``.
+   * - F19
+     - The 150 CPU-minute budget did not close with today's benches: a characterisation of the
+       extracted core at three temperatures would cost 4 to 6 CPU-minutes a sample.
+     - blocks CI on a small machine
+     - One sample timed on the extracted core first (125 CPU-s for one temperature at the
+       header's reltol, 59 at 1e-3). The core is taken at -40 and 105 C in one ngspice process,
+       started settled, with reltol 1e-3; the shaper, holder and offset benches run at a looser
+       trtol. Cap 180 CPU-minutes.
+     - ``README.md`` run-time table: the model bench 1.38, 1.30 and 1.49 minutes a run at tt,
+       slow and fast (aim 1.0, limit 1.5), the shaper bench 0.84 minutes a run; design notes
+       (model and agreement, benches and ngspice).
+   * - F20
+     - The shaper bench's residue did not explain the loop's shift at fast (+0.35 LSB against at
+       most 0.085 LSB).
+     - misses ``model_agreement``
+     - Ammeters on ix, isar and ires in a copy of the top deck at slow and fast (schematic core,
+       70dac52): the loop's mean follows the static in-loop front end to 0.02 LSB, and the mean
+       residue error is -0.009 and -0.031 LSB. The shift is the DAC's transfer at the core's
+       sampling level (79.6 against 80.25 nA a code at fast) and the settling of its final code
+       into RES, characterised as ``sample_shift(T)`` in the loop. The model runs the same two
+       reset and two settling conversions before its 16 kept ones.
+     - Design notes (model and agreement). Row ``model_agreement`` at every corner.
+   * - F21
+     - As a command bench, the top bench would lose signoff's handling of inner node names, of
+       ``.ic`` nodes that do not exist and of the transient fallback.
+     - hides faults; misses rows
+     - ``benches/ngspice.tcl`` fails a command bench's run on an error, an ``.ic`` or nodeset on a
+       node that does not exist, an operating point found only by the transient fallback or a
+       parameter out of its model's range, and passes ngspice's output through. The
+       characterisation reads the core's node names from ``$SIGNOFF_NETLIST``, and inside the top
+       bench it runs at the corner's own temperature only.
+     - The top and model benches at three corners. The top bench at slow, 105 C (our run on
+       72400d7) stopped on "Transient op failed" and gave no figure, as it must (F24).
    * - F22
      - The 20-sample sigma of the residue is 0.017 LSB on the schematic, from threshold
        mismatch of the sampler switches, which no fix of the copier touches. At 0.035 LSB

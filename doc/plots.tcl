@@ -4,7 +4,7 @@ if {$run eq "" || $out eq ""} {
   exit 2
 }
 set spec [file join $run spec]
-set data [file join $out data]
+set data [file join $run plots]
 file mkdir $data
 
 proc fail {message} {

@@ -17,7 +17,7 @@ module vt_top_tb;
   // I_REF of trim words 16 and 17 and one DAC unit (irefd / 2) of model_ideal.params, so a
   // change from word 16 to 17 raises dout by 64 (I_REF16 - I_REF17) / unit.
   localparam real IREF_16 = 1.487667e-6;
-  localparam real IREF_17 = 1.477000e-6;
+  localparam real IREF_17 = 1.498333e-6;   // a higher word reads lower
   localparam real UNIT    = 146.6667e-9 / 2.0;
 
   // Tolerance of a decimated word. With first-order error feedback the 64 codes of a frame sum

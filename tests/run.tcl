@@ -133,10 +133,10 @@ proc sweep {name runs temperatures} {
   foreach {temperature case} $runs {
     set folder [file join $out spec top "tt_temp_$temperature"]
     file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
+    set channel [open [file join $folder header.spice] w]
     puts $channel "* sweep test\n.temp $temperature"
     close $channel
-    file copy [file join $cases $case] [file join $folder run.log]
+    file copy [file join $cases $case] [file join $folder top.log]
   }
   set status [catch {exec tclsh [file join $root benches sweep.tcl] $out $temperatures 2>@1} output]
   file delete -force $out

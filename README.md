@@ -26,83 +26,97 @@ Based on a Fully Current Processing Error-Feedback Noise-Shaping SAR ADC in 180-
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations inside `.ci/run`, run in a
-fresh clone of commit f83e36a on 2026-12-23 with an empty HOME, unless the row names another run.
-`signoff/veetad.toml` ended SIGNOFF OPEN (every failure on the pending list) and
-`signoff/vt_core.toml` SIGNOFF PASS. The review tables and the pending list quote the CI run of
-828d947, which gave the same figures (it failed only because comparator_offset was not yet
-pending).
+fresh clone of commit 0a8735c on 2026-12-23 with an empty HOME, unless the row names another run.
+That run failed on two items that the next commit mends: the logic bench's expected reading for
+trim word 17 had the trim direction reversed (one failure of 71 checks, so the logic fault could
+not be judged), and `tests/run.tcl`'s sweep case still used the deck bench's run folders. Every
+other failure stood on the pending list, and `signoff/vt_core.toml` ended SIGNOFF PASS.
 vt_comp and vt_shaper are drawn as one core, vt_core (`doc/vt_core.png`), which every bench
 runs extracted from its layout; vt_bgcore, vt_dac, the level shifters and the kit buffers are
-schematics. Nothing here comes from the model, which is not built yet.
-Corners: tt is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with wcs passives and bipolars; fast is
-ff, 3.6 V, 105 C with bcs.
+schematics. Rows marked model come from the real-number model, characterised in the same run from
+the same netlists. Corners: tt is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with wcs passives and
+bipolars; fast is ff, 3.6 V, 105 C with bcs.
 
-| figure (bench) | netlist | limit | tt | slow | fast |
+| row (bench) | source | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| VDDA current while converting (top) | extracted core | <= 70 uA | 30.4 uA | | |
-| mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.00 LSB | 0.22 LSB | 0.35 LSB |
-| codes of the 16 kept conversions (top) | extracted core | | all 7 (mean 7.00, nominal 7.00) | 1 0 1 1 1 0 1 1 ... (mean 0.69) | 14 15 14 15 ... (mean 14.44) |
-| peak-to-peak of the residue trajectory (top) | extracted core | <= 1.25 LSB | 0.00 LSB | 0.94 LSB | 1.06 LSB |
-| largest V_CE of any npn13G2 while converting (top) | extracted core | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
-| decide window after level shifting (top) | extracted core | | 62.1 ns | 62.0 ns | 62.1 ns |
-| core start-up to within 1% (startup) | schematic | <= 20 us | 7.7 us | 12.8 us | 6.2 us |
-| largest V_CE during start-up, at -40 and 105 C (startup) | schematic | < 1.5 V | 0.79 V | 0.79 V | 0.79 V |
-| phase margin of the core loop (stab) | schematic | >= 45 deg | 51.5 deg | 51.1 deg | 52.2 deg |
-| full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.121 LSB | 0.239 LSB | 0.085 LSB |
-| full-scale residue error (shaper, `signoff sim --schematic`, 982db09; the schematic has not changed since) | schematic | <= 0.05 LSB | 0.034 LSB | | |
-| full-scale residue error, 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.166 LSB, all 20 outside | | |
-| residue error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.054 LSB | no figure | 0.062 LSB |
-| residue left by the reset conversions from the VSS rail (holder) | extracted core | <= 0.5 LSB | 0.409 LSB | no figure | 0.318 LSB |
-| decision on 1/16 LSB, slow corner at -40 / 105 C (comparator, both configurations) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
-| comparator offset, 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.55 to +1.32 LSB | | |
-| DAC INL, 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
-| trim word 0 / 31 against word 16 at 27 C (trim) | schematic | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic | | |
+| supply_current: VDDA current while converting (top) | extracted core | <= 70 uA | 30.4 uA | | |
+| convert_typical, convert: mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.00 LSB | 0.22 LSB | 0.35 LSB |
+| convert_unsaturated: codes that differ in 16 conversions (top) | extracted core | >= 1 | | 1 | 1 |
+| residue_trajectory: peak-to-peak of the residue over 16 conversions (top) | extracted core | <= 1.25 LSB | 0.00 LSB | 0.94 LSB | 0.94 LSB |
+| vce_converting: largest V_CE of any npn13G2 while converting (top) | extracted core | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
+| model_agreement: model mean code against the transistors' (top) | model and extracted core | <= 0.3 LSB | 0.0625 LSB | 0.0625 LSB | 0.0625 LSB |
+| energy (stretch): VDDA x mean VDDA current x 80 us (top) | extracted core | <= 10 nJ | 8.04 nJ | | |
+| startup: core start-up to within 1% (startup) | schematic | <= 20 us | 7.7 us | 12.8 us | 6.2 us |
+| vce_startup: largest V_CE during start-up, -40 and 105 C (startup) | schematic | < 1.5 V | 0.79 V | 0.79 V | 0.79 V |
+| core_stability: phase margin of the core loop (stab) | schematic | >= 45 deg | 51.5 deg | 51.1 deg | 52.2 deg |
+| residue: full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.121 LSB | 0.242 LSB | 0.082 LSB |
+| residue_mismatch: 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.165 LSB, all 20 outside | | |
+| residue_range: error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.052 LSB | no figure | 0.062 LSB |
+| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.411 LSB | no figure | 0.317 LSB |
+| comparator: decision on 1/16 LSB at -40 / 105 C (comparator, both configurations) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
+| comparator_offset: 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.54 to +1.32 LSB | | |
+| dac_inl: 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
+| trim_reach_up, trim_reach_down, trim_monotonic: word 0 / 31 against 16 at 27 C (trim) | schematic | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic | | |
+| resolution: rms of 64 frames at 25 C, `.noise` estimate (model) | model | <= 200 mK | 143 mK | 136 mK | 145 mK |
+| inaccuracy_high, inaccuracy_low: after the trim at 25 C, mean +- 3 sigma of 12 samples (model) | model | within +-4.0 C | +4.53 / -4.75 C | +7.83 / -10.12 C | +4.62 / -4.26 C |
+| untrimmed_high, untrimmed_low (stretch): word 16, no offset, 12 samples (model) | model | within +-8 C | +20.9 / -14.5 C | +12.8 / -28.9 C | +22.7 / -13.2 C |
+| logic_bench, logic_reset: failed checks and unknown outputs (logic, Icarus) | RTL | 0, 0 | 1 (0 after the fix, our run), 0 | | |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate (flow) | OpenROAD | 0, >= 0, >= 0, >= 5% | 0, 4.377 ns, 0.116 ns, 5% | | |
 
 At 27 C the nominal mean code is exactly 7, and all 16 codes came out 7, so the tt trajectory is
 flat. The drawn core meets its own configuration: zero KLayout DRC errors, an LVS match, the
-comparator row on the extracted core alone (40.3 and 53.5 ns), and the planted layout fault (the
-bridge of the X sampler's hold node left out) is caught by LVS.
+comparator row on the extracted core alone (40.3 and 53.5 ns), and the planted layout fault is
+caught by LVS. The planted circuit faults are caught: the grounded start-up kick by row startup,
+and sampler devices of a tenth of their length, in the schematic and the layout alike, by row
+resolution through the model. `make trimmed` (review case R1, design notes) gave 0.125 and
+0.0625 LSB between the model and the transistors at slow and fast with the corners' trim words.
 
 Open rows, each with its reason in `signoff/pending`:
 
 - The residue rows. On the schematic the shaper gives 0.034 LSB at tt, but in the drawn core
   the fine switch's gate lines couple into the hold nodes, and the extracted error is two to
   five times the limit after four layout attempts (`doc/design-notes.md`, vt_core drawn and
-  extracted). The holder bench gives no figure at slow, where its conversion 3 reached only
+  extracted). The holder bench gives no figure at slow, where its conversion 3 reaches only
   +2.48 LSB of the +2.5 LSB that it must pass.
-- The comparator offset. Its 20 samples are a new draw since the fourth layout changed the order
-  of the extracted devices. The latch pair gives about 0.58 LSB rms, 1.7 LSB at 3 sigma, and the
+- The comparator offset. The latch pair gives about 0.58 LSB rms, 1.7 LSB at 3 sigma, and the
   three longer latches tried lower it too little for the decision time (design notes, vt_comp).
-- The sign-off cost (below).
+- The trimmed inaccuracy. The extracted core's residue error and the in-loop sampling shift
+  change with temperature and leave a slope through 25 C that the one-point trim cannot remove,
+  and at slow the holder fails at 105 C (design notes, model and agreement).
 
-`make sweep` now finishes at every temperature from -40 to 105 C (review finding F10; the design
-notes give the table). The model's rows, the logic bench and the flow wait for the next step.
+The untrimmed stretch rows are missed by design: the PTAT gain scatter that the trim is sized
+for (7.6 K, 1 sigma) puts 3 sigma near 20 K. Stretch rows gate nothing.
 
 ## Run time
 
-That CI run took 1155 s (19 min 15 s) on 8 cores. Each ngspice run has one thread. The time of
+That CI run took 1359 s (22 min 39 s) on 8 cores. Each ngspice run has one thread. The time of
 each bench, summed over its runs, is taken from the start and end times of each run folder in that
-CI run (the times of `run.sp` and `run.log`), so runs that shared the machine count somewhat high:
+CI run (the times of `run.sp` or `command.log.cmd` and of `run.log` or `command.log`), so runs
+that shared the machine count somewhat high. The flow runs OpenROAD on every core, so its CPU
+time is higher than its wall time (5.9 CPU-minutes on 2 cores in our run).
 
 | bench | runs | time |
 |---|---|---|
-| top | 3 corners | 48.1 min (16.0 min a run) |
-| shaper | 3 corners and 20 mismatch samples | 38.0 min (1.7 min a run) |
-| holder | 3 corners | 10.4 min |
-| offset | 20 mismatch samples | 10.2 min |
-| comparator (veetad.toml) | slow at -40 and 105 C | 3.8 min |
-| comparator (vt_core.toml) | slow at -40 and 105 C | 3.7 min |
-| dac | 20 mismatch samples | 6.3 min |
-| startup | 3 corners, each also at -40 and 105 C | 3.4 min |
-| startup, planted fault (veetad.toml) | 3 corners | 1.0 min |
-| stab | 3 corners | 0.4 min |
+| model | 3 corners, each with 12 mismatch samples | 54.3 min (1.38, 1.30 and 1.49 min a run at tt, slow and fast) |
+| top | 3 corners, with the model at each | 33.4 min (11.1 min a run) |
+| shaper | 3 corners and 20 mismatch samples | 19.4 min (0.84 min a run) |
+| offset | 20 mismatch samples | 7.4 min |
+| holder | 3 corners | 6.4 min |
+| dac | 20 mismatch samples | 5.8 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 3.7 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 2.5 min |
+| startup | 3 corners, each also at -40 and 105 C | 3.3 min |
+| flow | once | 2.3 min wall |
 | trim | tt | 0.7 min |
-| all benches | | 126.3 min |
+| stab | 3 corners | 0.4 min |
+| logic | once | 0.1 min |
+| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 4.0 + 1.0 + 0.1 min |
+| all benches | | 144.5 min, about 150 with the flow's other cores |
 
-The whole sign-off stays under 25 minutes on 8 cores but uses about 126 CPU-minutes against
-review finding F4's 100; the extracted top and shaper runs take two thirds of it, and the top
-bench costs a third more than before since the analog breakpoints that let `make sweep` finish
-(`signoff_cost` in `signoff/pending`).
+The whole sign-off stays within the 180 CPU-minute cap and at its 150 CPU-minute aim, and well
+inside 30 minutes on 8 cores. The model bench misses its 1.0 CPU-minute aim and stays just within its
+1.5 limit at fast (1.64 minutes at most in one run on the loaded machine); the extracted core
+deck takes most of it (design notes, model and agreement).
 
 ## Commands
 

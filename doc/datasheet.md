@@ -68,6 +68,73 @@ The DAC takes each trial code at tick 0 of its cycle and the final code at tick 
 Reset, and every change of the trim word, start two reset conversions (ph1 without phs),
 which set the holder to its bias point, and the decimator discards its first frame.
 
+## Specification
+
+Every row of the specification, and the project's own rows, from the clean-clone CI run of
+0a8735c (`signoff run signoff/veetad.toml`) unless the row says otherwise. The worst corner is
+given; tt is 3.3 V, 27 C, slow is ss, 3.0 V, -40 C and fast is ff, 3.6 V, 105 C, each with its
+passives and bipolars. Extracted means vt_core extracted from its layout with every other block
+as a schematic; model means the real-number model characterised in the same run.
+
+| row | limit | figure | corner | margin | source |
+|---|---|---|---|---|---|
+| supply_current | <= 70 uA | 30.4 uA | tt | 39.6 uA | extracted |
+| convert_typical | <= 0.5 LSB | 0.00 LSB | tt | 0.50 LSB | extracted |
+| convert | <= 1.0 LSB | 0.35 LSB | fast | 0.65 LSB | extracted |
+| convert_unsaturated | >= 1 | 1 | slow, fast | 0 | extracted |
+| residue_trajectory | <= 1.25 LSB | 0.94 LSB | slow, fast | 0.31 LSB | extracted |
+| vce_converting | < 1.5 V | 0.79 V | slow | 0.71 V | extracted |
+| model_agreement | <= 0.3 LSB | 0.0625 LSB | every corner | 0.24 LSB | model against extracted |
+| energy (stretch) | <= 10 nJ | 8.04 nJ | tt | 1.96 nJ | extracted supply current |
+| startup | <= 20 us | 12.8 us | slow | 7.2 us | schematic |
+| vce_startup | < 1.5 V | 0.79 V | slow, -40 C | 0.71 V | schematic |
+| core_stability | >= 45 deg | 51.1 deg | slow | 6.1 deg | schematic |
+| residue | <= 0.05 LSB | 0.242 LSB | slow | missed by 0.192 LSB | extracted |
+| residue_mismatch | <= 0.05 LSB | 0.165 LSB | tt, sample 11 of 20 | missed by 0.115 LSB | extracted |
+| residue_range | <= 0.05 LSB | 0.062 LSB, no figure at slow | fast | missed by 0.012 LSB | extracted |
+| residue_reset | <= 0.5 LSB | 0.411 LSB, no figure at slow | tt | 0.089 LSB, slow not measured | extracted |
+| comparator | <= 60 ns | 53.5 ns | slow, 105 C | 6.5 ns | extracted |
+| comparator_offset | within +-1.5 LSB | -1.54 LSB | tt, sample 1 of 20 | missed by 0.04 LSB | extracted |
+| dac_inl | <= 0.8 K (3 sigma) | 0.61 K | tt, 20 samples | 0.19 K | schematic |
+| trim_reach_up | >= 22.8 K | 25.1 K | tt | 2.3 K | schematic |
+| trim_reach_down | <= -22.8 K | -27.1 K | tt | 4.3 K | schematic |
+| trim_monotonic | every step lowers the reading | yes | tt | | schematic |
+| resolution | <= 200 mK rms | 145 mK | fast | 55 mK | model (`.noise` estimate) |
+| inaccuracy_high | within +-4.0 C (3 sigma) | +7.83 C | slow, 12 samples | missed by 3.83 C | model |
+| inaccuracy_low | within +-4.0 C (3 sigma) | -10.12 C | slow, 12 samples | missed by 6.12 C | model |
+| untrimmed_high (stretch) | within +-8 C (3 sigma) | +22.7 C | fast, 12 samples | missed by 14.7 C | model |
+| untrimmed_low (stretch) | within +-8 C (3 sigma) | -28.9 C | slow, 12 samples | missed by 20.9 C | model |
+| logic_bench | 0 failed checks | 0 of 71 | | 0 | RTL (`make logic` on the fixed bench; the CI run of 0a8735c read 1, see the design notes) |
+| logic_reset | 0 unknown outputs | 0 | | 0 | RTL |
+| flow_violations | 0 | 0 | | 0 | OpenROAD, sg13g2_stdcell |
+| flow_setup_slack | >= 0 ns | 4.377 ns | slow and fast, 5% derate | 4.377 ns | OpenROAD |
+| flow_hold_slack | >= 0 ns | 0.116 ns | slow and fast, 5% derate | 0.116 ns | OpenROAD |
+| flow_derate | >= 5% | 5% | | 0 | OpenROAD |
+
+At tt and fast the trimmed inaccuracy reads +4.53 / -4.75 C and +4.62 / -4.26 C (3 sigma). The
+missed rows stand in `signoff/pending` with their causes. The untrimmed rows are stretch rows and
+are missed by design, because the PTAT gain scatter that the trim is sized for is 7.6 K (1 sigma).
+
+![Reading error after the trim](error_trimmed.png)
+
+![Reading error untrimmed](error_untrimmed.png)
+
+![Residue trajectory](residue.png)
+
+The plots come from `tclsh doc/plots.tcl build/signoff/veetad doc` on that CI run's folder: the
+model bench's sweep of each mismatch sample (one frame every 5 K, no electronic noise), and the
+16 kept codes of the top bench and of the model at each corner.
+
+After the trim every sample reads true at 25 C and its error grows almost linearly towards both
+ends. At tt and fast the slope comes from the extracted core's residue error and the sampling
+shift, which both change with temperature. At slow the slope has the other sign and is larger,
+because the holder of the extracted core fails at 105 C at that corner (design notes).
+
+Over the 16 kept conversions the model's residue trajectory spans 0.94 LSB at tt and 1.0 LSB
+at slow and fast, against 0, 0.94 and 0.94 LSB for the transistors. At tt the
+transistors' input sits on code 7 to within the loop's 1/16 LSB, so all their codes are 7, while
+the model's input is 1/16 LSB higher and steps to 8 once.
+
 ## Registers
 
 | address | name | bits | reset | function |
@@ -79,8 +146,8 @@ which set the holder to its bias point, and the decimator discards its first fra
 | 4 | OFFSET | 10:0 | 0 | offset subtracted from the sum of 64 codes, two's complement |
 
 The converter is held in reset while neither CONT nor START is set, so each start runs the
-two reset conversions and discards its first frame: the first result comes 160 us and about
-2.5 us after the start. A result that is not read before the next one sets OVERRUN.
+two reset conversions and discards its first frame, so the first result comes about two
+frames (160 us) after the start. A result that is not read before the next one sets OVERRUN.
 
 ## Trim procedure
 
@@ -90,7 +157,8 @@ writes TRIM, waits for a fresh frame and returns dout with OFFSET at 0, and `sto
 offset)` writes both registers to the part's non-volatile store.
 
 1. Words 0 and 31 are read first; the target dout must lie between their readings.
-2. The word is found by binary search on the mean of 16 readings a word (about 1.3 ms).
+2. The word is found by binary search on the mean of 16 readings a word (about 1.3 ms), and
+   the closer of the last two words to the target is kept.
 3. Every reading must be an integer from 0 to 1023, and a higher word must not read above a
    lower one by more than five sigma of the reading noise; otherwise the trim fails.
 4. The offset is the rounded difference between the chosen word's mean and the target, in
@@ -130,3 +198,15 @@ and one `.noise` run, at the run's own corner and mismatch sample.
   +2.5 and -1.5 LSB, not characterised.
 - The inaccuracy rows read the model without electronic noise, one frame a temperature every
   5 K, after the trim procedure has run on noisy readings; row resolution judges the noise.
+
+## Layout
+
+vt_comp and vt_shaper are drawn together as vt_core by `layout/vt_core.tcl` (Magic, the kit's
+device generators), 135.6 um by 503.0 um (bounding box of the GDS that `make layout` builds at
+0a8735c). The two samplers and their hold capacitors form one common-centroid group at the
+centre, with the copiers and the holder beside it. The comparator is mirrored about its
+axis, with its latch pair drawn as a cross quad. `signoff/vt_core.toml` checks DRC and LVS and runs the
+comparator row on the extracted core; every bench of `signoff/veetad.toml` runs the core
+extracted. vt_bgcore, vt_dac and the level shifters are not drawn yet.
+
+![vt_core](vt_core.png)

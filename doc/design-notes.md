@@ -215,6 +215,16 @@ the repository.
   error by about 6 K (1 sigma), close to the 7.6 K PTAT gain scatter that the trim range was sized
   for, so 3 sigma is 14 to 23 K against +-8 C. The rows gate nothing and are printed as missed.
 
+- **The logic bench failed one check in the CI run of 0a8735c** (`trim_17`: dout 439 against 457.3
+  expected). The ideal parameter set had been corrected so that a higher trim word reads lower,
+  as vt_bgcore does, but the bench still took I_REF of word 17 from the old set. It now uses
+  1.498333 uA, and `make logic` gives 0 failures of 71 checks. The same run showed that the
+  logic fault could not be judged while the clean bench failed.
+- **`make sweep` found no runs once the top bench became a command bench.** It looked for the
+  temperature in each run folder's `run.sp`, which a command bench does not have. It now reads
+  `.temp` from the `header.spice` that signoff writes and the codes from the bench's `top.log`;
+  its test in `tests/run.tcl` builds the same folders.
+
 ## Corner crossings (review finding F7)
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply,

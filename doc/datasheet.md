@@ -189,9 +189,11 @@ and one `.noise` run, at the run's own corner and mismatch sample.
 - The noise of the shaping comes from the model's own loop. Its residue trajectory over the
   16 kept conversions must agree in size with the top bench's (plot below).
 - The core terms are linear between -40 and 105 C. At tt, 27 C the interpolated residue offset
-  was -0.074 LSB against -0.044 LSB measured, so the interpolation costs up to about 0.35 K.
+  was -0.074 LSB against -0.044 LSB measured (our run on 72400d7), so the interpolation costs
+  about 0.35 K there.
 - The residue gain is characterised only in the top bench's run, at the corner's own
-  temperature (+0.013 at tt, -0.019 at slow, +0.068 at fast). A sampled run of the model
+  temperature (+0.013 at tt, -0.019 at slow, +0.068 at fast in our runs of the model's top
+  entry on 72400d7). A sampled run of the model
   bench leaves it at zero, which moves a reading by at most about 0.07 LSB (0.8 K).
 - The comparator offset is known to +-0.5 LSB, because the characterisation forces codes;
   within the loop it moves the mean by at most 1/16 LSB. The holder's clamps are the design's

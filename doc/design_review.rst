@@ -289,10 +289,10 @@ that it misses.
        that runs its deck through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and then the model
        at the same corner, and prints ``top.model_diff_lsb`` and ``top.energy_nj``. The model's
        fault aims at ``resolution``, three nominal runs.
-     - ``README.md`` run-time table: 144.5 CPU-minutes of benches (about 150 with the flow's
-       other cores) and 22 min 39 s on 8 cores; the top bench takes 11.1 minutes a corner with
-       its model, and the model's fault reruns the three nominal runs of ``resolution`` (4.0
-       minutes).
+     - ``README.md`` run-time table (clean-clone CI run of 905087f): 145.9 CPU-minutes of
+       benches (about 150 with the flow's other cores) and 23 min 16 s on 8 cores; the top bench
+       takes 10.6 minutes a corner with its model, and the model's fault reruns the three
+       nominal runs of ``resolution`` (4.8 minutes).
    * - F12
      - The reading moves at the corners (0.69 against 0.909 at slow, 14.44 against 14.09 at
        fast on the extracted core), and a model with an ideal converter is 0.35 LSB off at fast.
@@ -353,8 +353,8 @@ that it misses.
        header's reltol, 59 at 1e-3). The core is taken at -40 and 105 C in one ngspice process,
        started settled, with reltol 1e-3; the shaper, holder and offset benches run at a looser
        trtol. Cap 180 CPU-minutes.
-     - ``README.md`` run-time table: the model bench 1.38, 1.30 and 1.49 minutes a run at tt,
-       slow and fast (aim 1.0, limit 1.5), the shaper bench 0.84 minutes a run; design notes
+     - ``README.md`` run-time table: the model bench 1.36 minutes a run (1.49 at fast in the
+       CI run of 0a8735c; aim 1.0, limit 1.5), the shaper bench 0.83 minutes a run; design notes
        (model and agreement, benches and ngspice).
    * - F20
      - The shaper bench's residue did not explain the loop's shift at fast (+0.35 LSB against at

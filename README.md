@@ -60,7 +60,7 @@ bipolars; fast is ff, 3.6 V, 105 C with bcs.
 | resolution: rms of 64 frames at 25 C, `.noise` estimate (model) | model | <= 200 mK | 143 mK | 136 mK | 145 mK |
 | inaccuracy_high, inaccuracy_low: after the trim at 25 C, mean +- 3 sigma of 12 samples (model) | model | within +-4.0 C | +4.53 / -4.75 C | +7.83 / -10.12 C | +4.62 / -4.26 C |
 | untrimmed_high, untrimmed_low (stretch): word 16, no offset, 12 samples (model) | model | within +-8 C | +20.9 / -14.5 C | +12.8 / -28.9 C | +22.7 / -13.2 C |
-| logic_bench, logic_reset: failed checks and unknown outputs (logic, Icarus) | RTL | 0, 0 | 1 (0 after the fix, our run), 0 | | |
+| logic_bench, logic_reset: failed checks and unknown outputs (logic, Icarus) | RTL | 0, 0 | 1, 0 (0, 0 in the CI run of 905087f, after the fix) | | |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate (flow) | OpenROAD | 0, >= 0, >= 0, >= 5% | 0, 4.377 ns, 0.116 ns, 5% | | |
 
 At 27 C the nominal mean code is exactly 7, and all 16 codes came out 7, so the tt trajectory is
@@ -89,34 +89,39 @@ for (7.6 K, 1 sigma) puts 3 sigma near 20 K. Stretch rows gate nothing.
 
 ## Run time
 
-That CI run took 1359 s (22 min 39 s) on 8 cores. Each ngspice run has one thread. The time of
-each bench, summed over its runs, is taken from the start and end times of each run folder in that
-CI run (the times of `run.sp` or `command.log.cmd` and of `run.log` or `command.log`), so runs
-that shared the machine count somewhat high. The flow runs OpenROAD on every core, so its CPU
-time is higher than its wall time (5.9 CPU-minutes on 2 cores in our run).
+The clean-clone CI run of 905087f on 2026-12-23 passed (`signoff/veetad.toml` SIGNOFF OPEN with
+every failure on the pending list, `signoff/vt_core.toml` SIGNOFF PASS, `make test` clean) and
+gave every figure of the results table unchanged, with logic_bench at 0 failures and all three
+planted faults of `signoff/veetad.toml` caught. It took 1396 s (23 min 16 s) on 8 cores. Each
+ngspice run has one thread. The time of each bench, summed over its runs, is taken from the start
+and end times of each run folder in that CI run (the times of `run.sp` or `command.log.cmd` and of
+`run.log` or `command.log`), so runs that shared the machine count somewhat high. The flow runs
+OpenROAD on every core, so its CPU time is higher than its wall time (5.9 CPU-minutes on 2 cores
+in our run).
 
 | bench | runs | time |
 |---|---|---|
-| model | 3 corners, each with 12 mismatch samples | 54.3 min (1.38, 1.30 and 1.49 min a run at tt, slow and fast) |
-| top | 3 corners, with the model at each | 33.4 min (11.1 min a run) |
-| shaper | 3 corners and 20 mismatch samples | 19.4 min (0.84 min a run) |
-| offset | 20 mismatch samples | 7.4 min |
-| holder | 3 corners | 6.4 min |
-| dac | 20 mismatch samples | 5.8 min |
-| comparator (veetad.toml) | slow at -40 and 105 C | 3.7 min |
-| comparator (vt_core.toml) | slow at -40 and 105 C | 2.5 min |
+| model | 3 corners, each with 12 mismatch samples | 53.1 min (1.36 min a run) |
+| top | 3 corners, with the model at each | 31.9 min (10.6 min a run) |
+| shaper | 3 corners and 20 mismatch samples | 19.1 min (0.83 min a run) |
+| offset | 20 mismatch samples | 7.9 min |
+| holder | 3 corners | 7.3 min |
+| dac | 20 mismatch samples | 6.4 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 3.5 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 3.8 min |
 | startup | 3 corners, each also at -40 and 105 C | 3.3 min |
-| flow | once | 2.3 min wall |
-| trim | tt | 0.7 min |
+| flow | once | 2.4 min wall |
+| trim | tt | 0.8 min |
 | stab | 3 corners | 0.4 min |
 | logic | once | 0.1 min |
-| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 4.0 + 1.0 + 0.1 min |
-| all benches | | 144.5 min, about 150 with the flow's other cores |
+| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 4.8 + 1.3 + 0.1 min |
+| all benches | | 145.9 min, about 150 with the flow's other cores |
 
-The whole sign-off stays within the 180 CPU-minute cap and at its 150 CPU-minute aim, and well
-inside 30 minutes on 8 cores. The model bench misses its 1.0 CPU-minute aim and stays just within its
-1.5 limit at fast (1.64 minutes at most in one run on the loaded machine); the extracted core
-deck takes most of it (design notes, model and agreement).
+The whole sign-off stays within the 180 CPU-minute cap, near its 150 CPU-minute aim, and well
+inside 30 minutes on 8 cores. The model bench misses its 1.0 CPU-minute aim and stays within its
+1.5 limit on average at every corner (1.49 minutes a run at fast, and 1.64 at most in one run of
+the CI run of 0a8735c on the loaded machine); the extracted core deck takes most of it (design
+notes, model and agreement).
 
 ## Commands
 

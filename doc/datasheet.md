@@ -104,7 +104,7 @@ as a schematic; model means the real-number model characterised in the same run.
 | inaccuracy_low | within +-4.0 C (3 sigma) | -10.12 C | slow, 12 samples | missed by 6.12 C | model |
 | untrimmed_high (stretch) | within +-8 C (3 sigma) | +22.7 C | fast, 12 samples | missed by 14.7 C | model |
 | untrimmed_low (stretch) | within +-8 C (3 sigma) | -28.9 C | slow, 12 samples | missed by 20.9 C | model |
-| logic_bench | 0 failed checks | 0 of 71 | | 0 | RTL (`make logic` on the fixed bench; the CI run of 0a8735c read 1, see the design notes) |
+| logic_bench | 0 failed checks | 0 of 71 | | 0 | RTL (clean-clone CI run of 905087f; the run of 0a8735c read 1 before the bench's fix, see the design notes) |
 | logic_reset | 0 unknown outputs | 0 | | 0 | RTL |
 | flow_violations | 0 | 0 | | 0 | OpenROAD, sg13g2_stdcell |
 | flow_setup_slack | >= 0 ns | 4.377 ns | slow and fast, 5% derate | 4.377 ns | OpenROAD |

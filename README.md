@@ -114,6 +114,7 @@ in our run).
 | trim | tt | 0.8 min |
 | stab | 3 corners | 0.4 min |
 | logic | once | 0.1 min |
+| DRC, LVS, extraction and the layout fault (vt_core.toml) | once | under 0.5 min (the checks' own times) |
 | planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 4.8 + 1.3 + 0.1 min |
 | all benches | | 145.9 min, about 150 with the flow's other cores |
 

@@ -48,7 +48,7 @@ offset, so
 
     T = -50 C + dout x 165 K / 960
 
-dout = 960 (115 C) and above is flagged as over range. At 27 C and typical process the
+dout = 960 (115 C) and above is flagged as over range. By design, at 27 C and typical process the
 currents are I_PTAT = 2.0 uA x T / 300 K, I_REF = I_PTAT(-50 C) = 1.488 uA, and one DAC LSB
 is 73.3 nA.
 

@@ -165,7 +165,8 @@ the repository.
   +0.18 LSB at 105 C at every corner. Part of it is the DAC's final code, which arrives at tick 0
   of RES and has not fully settled when ph1 falls. The -1.0 nA that the ammeters read at code 0
   is dynamic too: the block deck's static code-0 current (`dac_zero`) is a few fA at every corner.
-- **One sample's cost (F19).** The core deck at tt, one temperature, every conversion deciding,
+- **One sample's cost (F19).** In our runs of the characterisation on the circuit of f776302,
+  vt_core extracted, the core deck at tt, one temperature, every conversion deciding,
   took 125 CPU-s at the header's reltol 1e-4 and 59 CPU-s at 1e-3, which moved the residue
   offset by 0.003 LSB. chgtol 1e-13 (48 CPU-s) moved the slow residue offset by 0.04 LSB and stopped
   a fast run with "timestep too small"; trtol 20 (51 CPU-s) also moved it by 0.04 LSB; a largest
@@ -174,7 +175,8 @@ the repository.
   tick 1 of a reset conversion with `.ic` only on the holder's gate and the latches.
   Interpolating the core terms costs at most 0.03 LSB at tt, 27 C (-0.074 against -0.044 LSB
   measured). A third temperature would cost about 110 CPU-s a sample.
-- **Quiet decision cycles read low.** Conversions whose codes were forced without a decision read
+- **Quiet decision cycles read low** (our runs of the core deck on f776302, extracted).
+  Conversions whose codes were forced without a decision read
   the sample 0.02 to 0.05 LSB low and moved the residue by about 0.03 LSB. The conversion whose
   residue and shift are measured now decides in cycles 3 and 4, which matches deciding in all
   four to 0.001 LSB at tt.
@@ -182,7 +184,8 @@ the repository.
   trim word was still unknown. It ignores edges until the trim word, the code and phs are known.
   `$isunknown` of a concatenation returned 1 in Icarus 13 for known values, so the model tests
   the reduction XOR against x instead.
-- **The noise deck fell back to a transient operating point** at tt, -40 and 105 C with rshunt
+- **The noise deck fell back to a transient operating point** (our runs on f776302, extracted)
+  at tt, -40 and 105 C with rshunt
   1e14, because the holder's gate floats while ph2 is low. rshunt 1e10 and a nodeset on that gate
   define it; the noise at -40 C stayed at 5.169 nA either way.
 - **Test expectations.** Three known answers in the first model tests were wrong (a reading of
@@ -224,6 +227,22 @@ the repository.
   temperature in each run folder's `run.sp`, which a command bench does not have. It now reads
   `.temp` from the `header.spice` that signoff writes and the codes from the bench's `top.log`;
   its test in `tests/run.tcl` builds the same folders.
+
+- **The top bench's transistor run cost 16 CPU-minutes a corner.** ngspice sets trtol to 1 as
+  soon as a deck holds XSPICE devices (the co-simulated logic and its bridges). With `xtrtol = 7`
+  a 2.7 us copy of the top deck at tt, vt_core extracted, took 154 instead of 227 CPU-s with the
+  same codes and 28.62 against 28.65 uA of supply (our runs on 70dac52); largest steps of 2, 8
+  and 15.6 ns made no difference. In the clean-clone CI run of 905087f the whole top bench took
+  10.6 minutes a corner with its model.
+- **The first planted circuit fault was not caught.** Sampler hold capacitors at a quarter of
+  their area, in schematic and layout alike, raised the model's resolution at tt only from 143 to
+  183 mK rms (our run of the model bench on a patched copy of 72400d7), under the 200 mK row,
+  because the noise referred to the input grows only as the square root of 1/C. Sampler devices
+  of a tenth of their length triple their gm and gave 460 mK rms, so that slip is the planted
+  fault (`tests/faults/sampler_length_tenth.patch`).
+- **`make trimmed` found no trim word** in its first run: it looked for a figure line, while the
+  model bench prints the word in a sentence ("model bench: trim word 12, offset -2 dout"). It now
+  reads that line and fails when it is missing.
 
 ## Corner crossings (review finding F7)
 

@@ -4,9 +4,10 @@ shaper: full-scale residue error of vt_core in the error-feedback loop
 * at every corner; the hold nodes are floating by design. Hold voltages must be right to
 * tens of uV, so the relative tolerance is 2e-5; KLU halves the run time.
 * The time step is judged against trtol times reltol, and at trtol 7 the switching edges
-* took most of the run. trtol = 100 still keeps that product 3.5 times below ngspice's
-* default, and the Newton tolerance, which sets the held voltages, stays at 2e-5.
-.option reltol=2e-5 klu rshunt=1e14 trtol=100
+* took most of the run. trtol = 50 keeps that product 7 times below ngspice's default,
+* and the Newton tolerance, which sets the held voltages, stays at 2e-5. At trtol 100 a run
+* at ff, 3.6 V, -40 C stopped with "timestep too small" at the start of a phase edge.
+.option reltol=2e-5 klu rshunt=1e14 trtol=50
 .param tk=15.625n
 
 * SUPPLIES

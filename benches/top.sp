@@ -13,11 +13,18 @@ Veetad whole circuit: conversions at the corner temperature
 
 .param tw4=1 tw3=0 tw2=0 tw1=0 tw0=0
 
+* START
+* ramp = 0 starts from the operating point. ramp = 1 starts as after power-up, with both
+* supplies ramped from 0 V in 1 us and reset held until 20 us, for a process and temperature
+* at which no operating point with the converter running can be found.
+.param ramp=0
+.csparam ramp={ramp}
+
 * SUPPLIES
 * Both supplies come through about 13 ohm of package and bond-wire resistance.
-Vdda vdda_src 0 {vdd}
+Vdda vdda_src 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 XRdda vdda_src vdda 0 rppd w=10u l=0.5u
-Vdd vddl_src 0 {vlogic}
+Vdd vddl_src 0 pwl(0 {vlogic*(1-ramp)} 1u {vlogic})
 XRdd vddl_src vddl 0 rppd w=10u l=0.5u
 
 * CLOCK, RESET AND TRIM WORD
@@ -29,9 +36,11 @@ aclk lo clk osc64
 * Runs stopped now and then with "timestep too small" (reported in Q1 of vt_bgcore) a
 * nanosecond or two after a rising clock edge, where the co-simulated logic runs, with either
 * solver, gear or trapezoidal integration and reltol 1e-3 or 1e-4. Vbkpt drives nothing; it
-* only puts an analog breakpoint on every rising edge, so no step spans one.
-Vbkpt bkpt 0 pulse(0 1 10p 1p 1p 15.623n 15.625n)
-Vrst rst_src 0 pwl(0 0 100n 0 100.3n {vlogic})
+* only puts an analog breakpoint on every rising edge, so no step spans one. While reset
+* holds the logic after a ramp, its outputs stand still, and the breakpoints start 1272
+* clock periods later, just before reset is released.
+Vbkpt bkpt 0 pulse(0 1 {10p+1272*15.625n*ramp} 1p 1p 15.623n 15.625n)
+Vrst rst_src 0 pwl(0 0 {100n+19.9u*ramp} 0 {100.3n+19.9u*ramp} {vlogic})
 Xrst rsta rst_src vddl 0 sg13g2_buf_2
 Vlo lo 0 0
 Vt4 tw4a 0 {tw4 * vlogic}
@@ -74,7 +83,7 @@ Xbt0 t0_b t0_r vddl 0 sg13g2_buf_2
 
 * MACRO
 * Latches and hold nodes start in a defined state; conversions 1 and 2 are reset conversions.
-.ic v(xdut.q)=0 v(xdut.qn)={vdd}
+.ic v(xdut.q)=0 v(xdut.qn)={vdd*(1-ramp)}
 Xdut vdda vddl 0 pha_b phb_b phs_b ph1_b php_b phf_b ph2_b d3_b d2_b d1_b d0_b
 + t4_b t3_b t2_b t1_b t0_b cmp veetad
 * wire load estimate of the decision line into the logic
@@ -83,10 +92,11 @@ Cwcmp cmp 0 5f
 .control
 save vdda vddl i(Vdda) xdut.pha_h xdut.phb_h ph1_b c3_a c2_a c1_a c0_a xdut.xbg.c1 xdut.xbg.c2 xdut.xbg.e2 xdut.xbg.c3
 + xdut.xbg.gbase
-tran 2n 25.45u
+let tstop = 25.45u + 19.9u * ramp
+tran 2n $&tstop
 
-let vl = v(vddl)[0] / 2
-let vh = v(vdda)[0] / 2
+let vl = v(vddl)[length(v(vddl)) - 1] / 2
+let vh = v(vdda)[length(v(vdda)) - 1] / 2
 let kept = 16
 let first = 5
 let k = 1
@@ -145,7 +155,7 @@ end
 * Q1, Q2 (over R1), the CTAT device Q3 and the cascode-gate replica QG, only from a transient
 * that reached its end.
 let tlast = time[length(time) - 1]
-if tlast lt 25.44u
+if tlast lt tstop - 10n
   echo "top: the transient stopped at $&tlast s"
   quit
 end

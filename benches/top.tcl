@@ -34,11 +34,19 @@ if {[info exists ::env(SIGNOFF_TRIM)] && $::env(SIGNOFF_TRIM) ne ""} {
   }
   set word [expr {int($word)}]
 }
+set ramp 0
+if {[info exists ::env(SIGNOFF_RAMP)] && $::env(SIGNOFF_RAMP) ne ""} {
+  set ramp $::env(SIGNOFF_RAMP)
+  if {![string is double -strict $ramp] || ($ramp != 0 && $ramp != 1)} {
+    fail "ramp '$ramp' is not 0 or 1"
+  }
+  set ramp [expr {int($ramp)}]
+}
 set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # DECK
 # benches/top.sp with the run's models and cells in place of its own include of the macro's
-# cells, with $ROOT set for the co-simulated logic, and with the trim word of the run.
+# cells, with $ROOT set for the co-simulated logic, and with the trim word and start of the run.
 set channel [open [file join $root benches top.sp] r]
 set lines [split [read $channel] "\n"]
 close $channel
@@ -46,6 +54,7 @@ set deck [list [lindex $lines 0] \
     ".include $header" ".include $netlist" ".include $stdcells" \
     ".include [file join $root spice veetad.spice]"]
 set worded 0
+set ramped 0
 foreach line [lrange $lines 1 end] {
   if {[regexp -nocase {^\s*\.include\s} $line]} {
     continue
@@ -57,10 +66,17 @@ foreach line [lrange $lines 1 end] {
     }
     incr worded
   }
+  if {[regexp {^\.param ramp=} $line]} {
+    set line ".param ramp=$ramp"
+    incr ramped
+  }
   lappend deck [string map [list {$ROOT} $root] $line]
 }
 if {$worded != 1} {
   fail "benches/top.sp must hold exactly one '.param tw4=...' line, found $worded"
+}
+if {$ramped != 1} {
+  fail "benches/top.sp must hold exactly one '.param ramp=...' line, found $ramped"
 }
 set path [file join $folder top.sp]
 set handle [open $path w]

@@ -1061,14 +1061,14 @@ auto_row logic_n2 {
     {XPG6  nwide  {pg2 pfe VSS VSS}}
     {XLE1  nslow  {pfe1 pfn VSS VSS}}
     {XLE3  nslow  {pfe pfe1 VSS VSS}}
-    {XLD1  nslow  {prd pren VSS VSS}}
-    {XLD3  nslow  {prs prd VSS VSS}}
+    {XLH17 nlogic {hx qf VSS VSS}}
+    {XLH18 nlogic {hx ph2 VSS VSS}}
     {XLH3  nwide  {hrn pha lh1 VSS}}
-    {XLH4  nwide  {lh1 ph2n VSS VSS}}
+    {XLH4  nwide  {lh1 hx VSS VSS}}
     {XLH7  nwide  {hk qh lh2 VSS}}
     {XLH8  nwide  {lh2 hrn VSS VSS}}
     {XLH11 nwide  {qh hk lh3 VSS}}
-    {XLH12 nwide  {lh3 prs VSS VSS}}
+    {XLH12 nwide  {lh3 pren VSS VSS}}
     {XLH13 nlogic {qhb qh VSS VSS}}
     {XQN3  nwide  {qsn ph1 qn1 VSS}}
     {XQN4  nwide  {qn1 phsn VSS VSS}}
@@ -1101,14 +1101,14 @@ auto_row logic_p2 {
     {XPG5  plogic {pren pfe VDDA VDDA}}
     {XLE2  pslow  {pfe1 pfn VDDA VDDA}}
     {XLE4  pslow  {pfe pfe1 VDDA VDDA}}
-    {XLD2  pslow  {prd pren VDDA VDDA}}
-    {XLD4  pslow  {prs prd VDDA VDDA}}
+    {XLH15 plogic {hx1 qf VDDA VDDA}}
+    {XLH16 plogic {hx ph2 hx1 VDDA}}
     {XLH1  plogic {hrn pha VDDA VDDA}}
-    {XLH2  plogic {hrn ph2n VDDA VDDA}}
+    {XLH2  plogic {hrn hx VDDA VDDA}}
     {XLH5  plogic {hk qh VDDA VDDA}}
     {XLH6  plogic {hk hrn VDDA VDDA}}
     {XLH9  plogic {qh hk VDDA VDDA}}
-    {XLH10 plogic {qh prs VDDA VDDA}}
+    {XLH10 plogic {qh pren VDDA VDDA}}
     {XLH14 plogic {qhb qh VDDA VDDA}}
     {XQN1  plogic {qsn ph1 VDDA VDDA}}
     {XQN2  plogic {qsn phsn VDDA VDDA}}

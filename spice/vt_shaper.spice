@@ -183,25 +183,26 @@ XSHR h qh hc VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XHC hc vhc ires VDDA sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u ; holds h at its tracking level while it drives ires
 XSBX bd qhb h VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSBR bd qh ires VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-* hrn = NAND(pha, ph2n) is low through RES. The latch is set-dominant, and its set
-* input prs follows pren through two slow inverters, so at the rise of ph2 the reset
-* is released several ns before the set.
+* Latch H is cleared at the start of RES by hrn = NAND(pha, hx), where hx = NOR(qf, ph2)
+* is high from the fall of ph2 until phf sets latch F. The precharge then sets it with no
+* clear against it, and hx cannot pulse at the rise of ph2, which itself clears latch F.
+* A clear held until ph2 rose raced the set, and at slow transistors and 105 C the set lost.
+XLH15 hx1 qf VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; hx = NOR(qf, ph2)
+XLH16 hx ph2 hx1 VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH17 hx qf VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLH18 hx ph2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XLH1 hrn pha VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLH2 hrn ph2n VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH2 hrn hx VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLH3 hrn pha lh1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLH4 lh1 ph2n VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLD1 prd pren VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLD2 prd pren VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLD3 prs prd VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XLD4 prs prd VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLH4 lh1 hx VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLH5 hk qh VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; hk = NAND(qh, hrn)
 XLH6 hk hrn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLH7 hk qh lh2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLH8 lh2 hrn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLH9 qh hk VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qh = NAND(hk, prs), set-dominant
-XLH10 qh prs VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH9 qh hk VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qh = NAND(hk, pren)
+XLH10 qh pren VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLH11 qh hk lh3 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XLH12 lh3 prs VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XLH12 lh3 pren VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XLH13 qhb qh VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XLH14 qhb qh VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 

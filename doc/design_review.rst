@@ -265,9 +265,11 @@ Review of the drawn core
 ------------------------
 
 The core was then drawn and extracted, and a review of that step and of the plan for the rest
-found the cases below. F11, F12 and F19 to F21 are closed with the model, its characterisation and
-the top bench as a command bench; figures in their last column come from the clean-clone CI run
-that ``README.md`` reports unless another run is named. F13 to F18 and F22 to F24 wait for the
+found the cases below. F11, F12, F20 and F21 are closed with the model, its characterisation and
+the top bench as a command bench. F25, found later in a whole-circuit run at slow transistors
+and 105 C, is closed with a new clear for latch H. F19 is open again, because the sign-off is
+over its cost cap. Figures in the last column come from the clean-clone CI run that
+``README.md`` reports unless another run is named. F13 to F18 and F22 to F24 wait for the
 core's next circuit and layout and are open; each stands in ``signoff/pending`` under the row
 that it misses.
 
@@ -301,7 +303,7 @@ that it misses.
        residue offset, gain and reset and the comparator offset as functions of temperature at
        its corner and sample (found by F20).
      - Row ``model_agreement``: 0.0625 LSB at tt, slow and fast. The residue rows and the
-       trimmed inaccuracy (4.53 to 10.12 C at 3 sigma) stay open in ``signoff/pending``.
+       trimmed inaccuracy (3.13 to 5.01 C at 3 sigma) stay open in ``signoff/pending``.
    * - F13
      - vswp, the low rail of the fine switch and its dummy, rests near 0.15 V (0.3 V extracted)
        instead of three PMOS diodes below VDDA, because XV2 and XV3 have their bodies on VDDA.
@@ -326,7 +328,8 @@ that it misses.
        +-1.5 LSB, and longer latches decide too slowly once drawn.
      - misses ``comparator_offset``
      - Offset storage on the latch or a gain stage before it. The shaper's range stays.
-     - Open: rows ``comparator_offset`` (20 samples) and ``comparator``, extracted.
+     - Open: the latch is unchanged. Row ``comparator_offset`` is met in the 20-sample draw of
+       e8bc887 (-1.19 to +1.05 LSB, 0.70 LSB rms), row ``comparator`` at 53.5 ns, both extracted.
    * - F16
      - The residue trajectory is 1.31 LSB at 35 C and 1.50 LSB at 65 C in the tt sweep, where
        an ideal first-order loop stays under 1 LSB.
@@ -334,7 +337,7 @@ that it misses.
      - The cause shown in a run, then fixed with F13 to F15.
      - Open: ``make sweep`` with no row missed at any temperature.
    * - F17
-     - The holder bench gives no figure at slow: its conversion 3 reaches +2.48 of the
+     - The holder bench gives no figure at slow: its conversion 3 reaches +2.41 of the
        +2.5 LSB that it must pass.
      - hides faults
      - The bench drives past both ends of the range with margin at every corner.
@@ -353,9 +356,10 @@ that it misses.
        header's reltol, 59 at 1e-3). The core is taken at -40 and 105 C in one ngspice process,
        started settled, with reltol 1e-3; the shaper, holder and offset benches run at a looser
        trtol. Cap 180 CPU-minutes.
-     - ``README.md`` run-time table: the model bench 1.36 minutes a run (1.49 at fast in the
-       CI run of 0a8735c; aim 1.0, limit 1.5), the shaper bench 0.83 minutes a run; design notes
-       (model and agreement, benches and ngspice).
+     - ``README.md`` run-time table: the model bench 1.75 minutes a run (aim 1.0, limit 1.5),
+       the shaper bench 1.26 minutes a run, 213.8 CPU-minutes in all, over the cap; open in
+       ``signoff/pending`` as ``signoff_cost``. Design notes (model and agreement, benches and
+       ngspice).
    * - F20
      - The shaper bench's residue did not explain the loop's shift at fast (+0.35 LSB against at
        most 0.085 LSB).
@@ -400,3 +404,8 @@ that it misses.
      - No floating internal node in the core's latches and stacks, and the whole circuit shown
        converting at slow and fast at both ends and the middle of the temperature range.
      - Open: ``make sweep`` over the three corners, recorded.
+   * - F25
+     - ss, 3.0 V, 105 C: latch H's delayed set lost to its clear, the holder tracked nothing, and the converter read 3 LSB low.
+     - misses ``convert``
+     - Clear ends at phf; set by pren directly.
+     - Rows ``convert_slow_hot``, ``model_agreement_slow_hot``.

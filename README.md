@@ -26,11 +26,9 @@ Based on a Fully Current Processing Error-Feedback Noise-Shaping SAR ADC in 180-
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations inside `.ci/run`, run in a
-fresh clone of commit 0a8735c on 2026-12-23 with an empty HOME, unless the row names another run.
-That run failed on two items that the next commit mends: the logic bench's expected reading for
-trim word 17 had the trim direction reversed (one failure of 71 checks, so the logic fault could
-not be judged), and `tests/run.tcl`'s sweep case still used the deck bench's run folders. Every
-other failure stood on the pending list, and `signoff/vt_core.toml` ended SIGNOFF PASS.
+fresh clone of commit e8bc887 on 2026-12-23 with an empty HOME, unless the row names another run.
+That run passed: `signoff/veetad.toml` ended SIGNOFF OPEN with every failure on the pending
+list, `signoff/vt_core.toml` SIGNOFF PASS, and `make test` found no failure.
 vt_comp and vt_shaper are drawn as one core, vt_core (`doc/vt_core.png`), which every bench
 runs extracted from its layout; vt_bgcore, vt_dac, the level shifters and the kit buffers are
 schematics. Rows marked model come from the real-number model, characterised in the same run from
@@ -39,90 +37,99 @@ bipolars; fast is ff, 3.6 V, 105 C with bcs.
 
 | row (bench) | source | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| supply_current: VDDA current while converting (top) | extracted core | <= 70 uA | 30.4 uA | | |
-| convert_typical, convert: mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.00 LSB | 0.22 LSB | 0.35 LSB |
+| supply_current: VDDA current while converting (top) | extracted core | <= 70 uA | 30.3 uA | | |
+| convert_typical, convert: mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.06 LSB | 0.22 LSB | 0.28 LSB |
+| convert_slow_hot: the same at slow transistors, 105 C, 3.0 / 3.6 V, from a supply ramp (top) | extracted core | <= 1.0 LSB | | 0.03 / 0.09 LSB | |
 | convert_unsaturated: codes that differ in 16 conversions (top) | extracted core | >= 1 | | 1 | 1 |
-| residue_trajectory: peak-to-peak of the residue over 16 conversions (top) | extracted core | <= 1.25 LSB | 0.00 LSB | 0.94 LSB | 0.94 LSB |
+| residue_trajectory: peak-to-peak of the residue over 16 conversions (top) | extracted core | <= 1.25 LSB | 0.94 LSB | 1.19 LSB | 1.00 LSB |
 | vce_converting: largest V_CE of any npn13G2 while converting (top) | extracted core | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
 | model_agreement: model mean code against the transistors' (top) | model and extracted core | <= 0.3 LSB | 0.0625 LSB | 0.0625 LSB | 0.0625 LSB |
-| energy (stretch): VDDA x mean VDDA current x 80 us (top) | extracted core | <= 10 nJ | 8.04 nJ | | |
+| model_agreement_slow_hot: the same at slow transistors, 105 C, 3.0 / 3.6 V (top) | model and extracted core | <= 0.3 LSB | | 0.125 / 0 LSB | |
+| energy (stretch): VDDA x mean VDDA current x 80 us (top) | extracted core | <= 10 nJ | 8.00 nJ | | |
 | startup: core start-up to within 1% (startup) | schematic | <= 20 us | 7.7 us | 12.8 us | 6.2 us |
 | vce_startup: largest V_CE during start-up, -40 and 105 C (startup) | schematic | < 1.5 V | 0.79 V | 0.79 V | 0.79 V |
 | core_stability: phase margin of the core loop (stab) | schematic | >= 45 deg | 51.5 deg | 51.1 deg | 52.2 deg |
-| residue: full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.121 LSB | 0.242 LSB | 0.082 LSB |
-| residue_mismatch: 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.165 LSB, all 20 outside | | |
-| residue_range: error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.052 LSB | no figure | 0.062 LSB |
-| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.411 LSB | no figure | 0.317 LSB |
+| residue: full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.156 LSB | 0.285 LSB | 0.112 LSB |
+| residue_mismatch: 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.203 LSB, all 20 outside | | |
+| residue_range: error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.088 LSB | no figure | 0.076 LSB |
+| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.369 LSB | no figure | 0.289 LSB |
 | comparator: decision on 1/16 LSB at -40 / 105 C (comparator, both configurations) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
-| comparator_offset: 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.54 to +1.32 LSB | | |
+| comparator_offset: 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.19 to +1.05 LSB | | |
 | dac_inl: 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
 | trim_reach_up, trim_reach_down, trim_monotonic: word 0 / 31 against 16 at 27 C (trim) | schematic | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic | | |
-| resolution: rms of 64 frames at 25 C, `.noise` estimate (model) | model | <= 200 mK | 143 mK | 136 mK | 145 mK |
-| inaccuracy_high, inaccuracy_low: after the trim at 25 C, mean +- 3 sigma of 12 samples (model) | model | within +-4.0 C | +4.53 / -4.75 C | +7.83 / -10.12 C | +4.62 / -4.26 C |
-| untrimmed_high, untrimmed_low (stretch): word 16, no offset, 12 samples (model) | model | within +-8 C | +20.9 / -14.5 C | +12.8 / -28.9 C | +22.7 / -13.2 C |
-| logic_bench, logic_reset: failed checks and unknown outputs (logic, Icarus) | RTL | 0, 0 | 1, 0 (0, 0 in the CI run of 905087f, after the fix) | | |
+| resolution: rms of 64 frames at 25 C, `.noise` estimate (model) | model | <= 200 mK | 146 mK | 157 mK | 139 mK |
+| inaccuracy_high, inaccuracy_low: after the trim at 25 C, mean +- 3 sigma of 12 samples (model) | model | within +-4.0 C | +4.31 / -5.01 C | +3.13 / -3.81 C | +4.32 / -4.26 C |
+| untrimmed_high, untrimmed_low (stretch): word 16, no offset, 12 samples (model) | model | within +-8 C | +20.6 / -15.8 C | +17.1 / -18.0 C | +22.2 / -14.0 C |
+| logic_bench, logic_reset: failed checks and unknown outputs (logic, Icarus) | RTL | 0, 0 | 0, 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate (flow) | OpenROAD | 0, >= 0, >= 0, >= 5% | 0, 4.377 ns, 0.116 ns, 5% | | |
 
-At 27 C the nominal mean code is exactly 7, and all 16 codes came out 7, so the tt trajectory is
-flat. The drawn core meets its own configuration: zero KLayout DRC errors, an LVS match, the
-comparator row on the extracted core alone (40.3 and 53.5 ns), and the planted layout fault is
-caught by LVS. The planted circuit faults are caught: the grounded start-up kick by row startup,
-and sampler devices of a tenth of their length, in the schematic and the layout alike, by row
-resolution through the model. `make trimmed` (review case R1, design notes) gave 0.125 and
-0.0625 LSB between the model and the transistors at slow and fast with the corners' trim words.
+At 27 C the nominal mean code is exactly 7, and 15 of the 16 codes came out 7. At slow
+transistors and 105 C the whole circuit converts from a supply ramp at both ends of the supply
+range; before the latch H fix of e8bc887 it read 3 LSB low there (design notes, slow
+transistors at 105 C). The drawn core meets its own configuration: zero KLayout DRC errors, an
+LVS match, the comparator row on the extracted core alone (40.3 and 53.5 ns), and the planted
+layout fault is caught by LVS. The planted circuit faults are caught: the grounded start-up kick
+by row startup, sampler devices of a tenth of their length, in the schematic and the layout
+alike, by row resolution through the model, and the decimator's dropped code by row
+logic_bench. `make trimmed` (review case R1, design notes) gave 0.125 and 0.0625 LSB between the
+model and the transistors at slow and fast with the corners' trim words, on 72400d7.
+
+The comparator offset row is met in this run's draw of 20 samples (0.70 LSB rms, -1.19 to +1.05
+LSB). The latch pair is unchanged, and the draw on the netlist before this change missed the row
+at -1.54 LSB (0.58 LSB rms), so the row's margin is small (design notes, vt_comp).
 
 Open rows, each with its reason in `signoff/pending`:
 
-- The residue rows. On the schematic the shaper gives 0.034 LSB at tt, but in the drawn core
+- The residue rows. On the schematic the shaper gives 0.031 LSB at tt, but in the drawn core
   the fine switch's gate lines couple into the hold nodes, and the extracted error is two to
-  five times the limit after four layout attempts (`doc/design-notes.md`, vt_core drawn and
-  extracted). The holder bench gives no figure at slow, where its conversion 3 reaches only
-  +2.48 LSB of the +2.5 LSB that it must pass.
-- The comparator offset. The latch pair gives about 0.58 LSB rms, 1.7 LSB at 3 sigma, and the
-  three longer latches tried lower it too little for the decision time (design notes, vt_comp).
+  six times the limit (`doc/design-notes.md`, vt_core drawn and extracted). The holder bench
+  gives no figure at slow, where its conversion 3 reaches only +2.41 LSB of the +2.5 LSB that it
+  must pass.
 - The trimmed inaccuracy. The extracted core's residue error and the in-loop sampling shift
   change with temperature and leave a slope through 25 C that the one-point trim cannot remove,
-  and at slow the holder fails at 105 C (design notes, model and agreement).
+  and two tt samples, whose characterised comparator offset is the largest (+1.7 and +2.0 LSB
+  at 105 C), read up to 3.2 K low at single hot temperatures (design notes, model and agreement).
 
 The untrimmed stretch rows are missed by design: the PTAT gain scatter that the trim is sized
 for (7.6 K, 1 sigma) puts 3 sigma near 20 K. Stretch rows gate nothing.
 
 ## Run time
 
-The clean-clone CI run of 905087f on 2026-12-23 passed (`signoff/veetad.toml` SIGNOFF OPEN with
-every failure on the pending list, `signoff/vt_core.toml` SIGNOFF PASS, `make test` clean) and
-gave every figure of the results table unchanged, with logic_bench at 0 failures and all three
-planted faults of `signoff/veetad.toml` caught. It took 1396 s (23 min 16 s) on 8 cores. Each
+The clean-clone CI run of e8bc887 on 2026-12-23 took 2315 s (38 min 35 s) on 8 cores. Each
 ngspice run has one thread. The time of each bench, summed over its runs, is taken from the start
 and end times of each run folder in that CI run (the times of `run.sp` or `command.log.cmd` and of
 `run.log` or `command.log`), so runs that shared the machine count somewhat high. The flow runs
 OpenROAD on every core, so its CPU time is higher than its wall time (5.9 CPU-minutes on 2 cores
-in our run).
+in our run of 905087f).
 
 | bench | runs | time |
 |---|---|---|
-| model | 3 corners, each with 12 mismatch samples | 53.1 min (1.36 min a run) |
-| top | 3 corners, with the model at each | 31.9 min (10.6 min a run) |
-| shaper | 3 corners and 20 mismatch samples | 19.1 min (0.83 min a run) |
+| top | 3 corners and slow at 105 C, 3.0 and 3.6 V, with the model at each | 71.4 min (14.3 min a run) |
+| model | 3 corners, each with 12 mismatch samples | 68.1 min (1.75 min a run, 1.91 at most) |
+| shaper | 3 corners and 20 mismatch samples | 29.1 min (1.26 min a run) |
 | offset | 20 mismatch samples | 7.9 min |
 | holder | 3 corners | 7.3 min |
-| dac | 20 mismatch samples | 6.4 min |
-| comparator (veetad.toml) | slow at -40 and 105 C | 3.5 min |
-| comparator (vt_core.toml) | slow at -40 and 105 C | 3.8 min |
-| startup | 3 corners, each also at -40 and 105 C | 3.3 min |
-| flow | once | 2.4 min wall |
-| trim | tt | 0.8 min |
-| stab | 3 corners | 0.4 min |
+| dac | 20 mismatch samples | 6.3 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 4.6 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 4.1 min |
+| startup | 3 corners, each also at -40 and 105 C | 4.4 min |
+| flow | once | 2.6 min wall |
+| trim | tt | 0.9 min |
+| stab | 3 corners | 0.5 min |
 | logic | once | 0.1 min |
 | DRC, LVS, extraction and the layout fault (vt_core.toml) | once | under 0.5 min (the checks' own times) |
-| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 4.8 + 1.3 + 0.1 min |
-| all benches | | 145.9 min, about 150 with the flow's other cores |
+| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 5.2 + 1.2 + 0.1 min |
+| all benches | | 213.8 min |
 
-The whole sign-off stays within the 180 CPU-minute cap, near its 150 CPU-minute aim, and well
-inside 30 minutes on 8 cores. The model bench misses its 1.0 CPU-minute aim and stays within its
-1.5 limit on average at every corner (1.49 minutes a run at fast, and 1.64 at most in one run of
-the CI run of 0a8735c on the loaded machine); the extracted core deck takes most of it (design
-notes, model and agreement).
+This is over the 180 CPU-minute cap and over the 30 minutes that CI aims at, and it stands in
+`signoff/pending` as signoff_cost. The two runs at slow transistors and 105 C add 27.3 minutes,
+and the shaper bench at trtol 50 took 1.26 minutes a run against 0.83 at trtol 100 in the CI run
+of 905087f. The top and model benches took 14.3 and 1.75 minutes a run against 10.6 and 1.36 in
+that run, and not because of this change: on this machine the model bench's nominal tt run took
+119 s on both 79a09d4 and e8bc887, run side by side, and the top bench at tt took 15.7 minutes on
+79a09d4 beside three top runs of e8bc887 that took 16.6 minutes together with their model (our
+`signoff sim` runs of 2026-12-23). The dac, offset and holder benches
+took the same time as in that run.
 
 ## Commands
 

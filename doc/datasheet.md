@@ -71,48 +71,53 @@ which set the holder to its bias point, and the decimator discards its first fra
 ## Specification
 
 Every row of the specification, and the project's own rows, from the clean-clone CI run of
-0a8735c (`signoff run signoff/veetad.toml`) unless the row says otherwise. The worst corner is
+e8bc887 (`signoff run signoff/veetad.toml`) unless the row says otherwise. The worst corner is
 given; tt is 3.3 V, 27 C, slow is ss, 3.0 V, -40 C and fast is ff, 3.6 V, 105 C, each with its
-passives and bipolars. Extracted means vt_core extracted from its layout with every other block
+passives and bipolars. Rows convert_slow_hot and model_agreement_slow_hot take slow transistors
+and passives to 105 C at 3.0 and 3.6 V, started from a supply ramp with reset held until 20 us. Extracted means vt_core extracted from its layout with every other block
 as a schematic; model means the real-number model characterised in the same run.
 
 | row | limit | figure | corner | margin | source |
 |---|---|---|---|---|---|
-| supply_current | <= 70 uA | 30.4 uA | tt | 39.6 uA | extracted |
-| convert_typical | <= 0.5 LSB | 0.00 LSB | tt | 0.50 LSB | extracted |
-| convert | <= 1.0 LSB | 0.35 LSB | fast | 0.65 LSB | extracted |
+| supply_current | <= 70 uA | 30.3 uA | tt | 39.7 uA | extracted |
+| convert_typical | <= 0.5 LSB | 0.06 LSB | tt | 0.44 LSB | extracted |
+| convert | <= 1.0 LSB | 0.28 LSB | fast | 0.72 LSB | extracted |
+| convert_slow_hot | <= 1.0 LSB | 0.09 LSB | slow, 105 C, 3.6 V | 0.91 LSB | extracted |
 | convert_unsaturated | >= 1 | 1 | slow, fast | 0 | extracted |
-| residue_trajectory | <= 1.25 LSB | 0.94 LSB | slow, fast | 0.31 LSB | extracted |
+| residue_trajectory | <= 1.25 LSB | 1.19 LSB | slow | 0.06 LSB | extracted |
 | vce_converting | < 1.5 V | 0.79 V | slow | 0.71 V | extracted |
 | model_agreement | <= 0.3 LSB | 0.0625 LSB | every corner | 0.24 LSB | model against extracted |
-| energy (stretch) | <= 10 nJ | 8.04 nJ | tt | 1.96 nJ | extracted supply current |
+| model_agreement_slow_hot | <= 0.3 LSB | 0.125 LSB | slow, 105 C, 3.0 V | 0.175 LSB | model against extracted |
+| energy (stretch) | <= 10 nJ | 8.00 nJ | tt | 2.00 nJ | extracted supply current |
 | startup | <= 20 us | 12.8 us | slow | 7.2 us | schematic |
 | vce_startup | < 1.5 V | 0.79 V | slow, -40 C | 0.71 V | schematic |
 | core_stability | >= 45 deg | 51.1 deg | slow | 6.1 deg | schematic |
-| residue | <= 0.05 LSB | 0.242 LSB | slow | missed by 0.192 LSB | extracted |
-| residue_mismatch | <= 0.05 LSB | 0.165 LSB | tt, sample 11 of 20 | missed by 0.115 LSB | extracted |
-| residue_range | <= 0.05 LSB | 0.062 LSB, no figure at slow | fast | missed by 0.012 LSB | extracted |
-| residue_reset | <= 0.5 LSB | 0.411 LSB, no figure at slow | tt | 0.089 LSB, slow not measured | extracted |
+| residue | <= 0.05 LSB | 0.285 LSB | slow | missed by 0.235 LSB | extracted |
+| residue_mismatch | <= 0.05 LSB | 0.203 LSB | tt, sample 1 of 20 | missed by 0.153 LSB | extracted |
+| residue_range | <= 0.05 LSB | 0.088 LSB, no figure at slow | tt | missed by 0.038 LSB | extracted |
+| residue_reset | <= 0.5 LSB | 0.369 LSB, no figure at slow | tt | 0.131 LSB, slow not measured | extracted |
 | comparator | <= 60 ns | 53.5 ns | slow, 105 C | 6.5 ns | extracted |
-| comparator_offset | within +-1.5 LSB | -1.54 LSB | tt, sample 1 of 20 | missed by 0.04 LSB | extracted |
+| comparator_offset | within +-1.5 LSB | -1.19 LSB | tt, sample 16 of 20 | 0.31 LSB | extracted |
 | dac_inl | <= 0.8 K (3 sigma) | 0.61 K | tt, 20 samples | 0.19 K | schematic |
 | trim_reach_up | >= 22.8 K | 25.1 K | tt | 2.3 K | schematic |
 | trim_reach_down | <= -22.8 K | -27.1 K | tt | 4.3 K | schematic |
 | trim_monotonic | every step lowers the reading | yes | tt | | schematic |
-| resolution | <= 200 mK rms | 145 mK | fast | 55 mK | model (`.noise` estimate) |
-| inaccuracy_high | within +-4.0 C (3 sigma) | +7.83 C | slow, 12 samples | missed by 3.83 C | model |
-| inaccuracy_low | within +-4.0 C (3 sigma) | -10.12 C | slow, 12 samples | missed by 6.12 C | model |
-| untrimmed_high (stretch) | within +-8 C (3 sigma) | +22.7 C | fast, 12 samples | missed by 14.7 C | model |
-| untrimmed_low (stretch) | within +-8 C (3 sigma) | -28.9 C | slow, 12 samples | missed by 20.9 C | model |
-| logic_bench | 0 failed checks | 0 of 71 | | 0 | RTL (clean-clone CI run of 905087f; the run of 0a8735c read 1 before the bench's fix, see the design notes) |
+| resolution | <= 200 mK rms | 157 mK | slow | 43 mK | model (`.noise` estimate) |
+| inaccuracy_high | within +-4.0 C (3 sigma) | +4.32 C | fast, 12 samples | missed by 0.32 C | model |
+| inaccuracy_low | within +-4.0 C (3 sigma) | -5.01 C | tt, 12 samples | missed by 1.01 C | model |
+| untrimmed_high (stretch) | within +-8 C (3 sigma) | +22.2 C | fast, 12 samples | missed by 14.2 C | model |
+| untrimmed_low (stretch) | within +-8 C (3 sigma) | -18.0 C | slow, 12 samples | missed by 10.0 C | model |
+| logic_bench | 0 failed checks | 0 of 71 | | 0 | RTL |
 | logic_reset | 0 unknown outputs | 0 | | 0 | RTL |
 | flow_violations | 0 | 0 | | 0 | OpenROAD, sg13g2_stdcell |
 | flow_setup_slack | >= 0 ns | 4.377 ns | slow and fast, 5% derate | 4.377 ns | OpenROAD |
 | flow_hold_slack | >= 0 ns | 0.116 ns | slow and fast, 5% derate | 0.116 ns | OpenROAD |
 | flow_derate | >= 5% | 5% | | 0 | OpenROAD |
 
-At tt and fast the trimmed inaccuracy reads +4.53 / -4.75 C and +4.62 / -4.26 C (3 sigma). The
-missed rows stand in `signoff/pending` with their causes. The untrimmed rows are stretch rows and
+At tt, slow and fast the trimmed inaccuracy reads +4.31 / -5.01 C, +3.13 / -3.81 C and
++4.32 / -4.26 C (3 sigma). The comparator offset row is met in this run's draw of 20 samples
+(0.70 LSB rms), but the latch pair is the one whose offset missed the row in an earlier draw, so
+its margin is small. The missed rows stand in `signoff/pending` with their causes. The untrimmed rows are stretch rows and
 are missed by design, because the PTAT gain scatter that the trim is sized for is 7.6 K (1 sigma).
 
 ![Reading error after the trim](error_trimmed.png)
@@ -126,14 +131,17 @@ model bench's sweep of each mismatch sample (one frame every 5 K, no electronic 
 16 kept codes of the top bench and of the model at each corner.
 
 After the trim every sample reads true at 25 C and its error grows almost linearly towards both
-ends. At tt and fast the slope comes from the extracted core's residue error and the sampling
-shift, which both change with temperature. At slow the slope has the other sign and is larger,
-because the holder of the extracted core fails at 105 C at that corner (design notes).
+ends. The slope comes from the extracted core's residue error and the sampling shift, which both
+change with temperature. Two tt samples (3 and 4) read up to 3.2 K low at single temperatures
+between 50 and 105 C. Their characterised comparator offset reaches +1.7 and +2.0 LSB at 105 C,
+the largest of the 12, which can take the residue out of the holder's linear range, where the
+model clamps it; we have not traced those readings further.
 
-Over the 16 kept conversions the model's residue trajectory spans 0.94 LSB at tt and 1.0 LSB
-at slow and fast, against 0, 0.94 and 0.94 LSB for the transistors. At tt the
-transistors' input sits on code 7 to within the loop's 1/16 LSB, so all their codes are 7, while
-the model's input is 1/16 LSB higher and steps to 8 once.
+Over the 16 kept conversions the model's residue trajectory spans 0, 0.88 and 1.06 LSB at tt,
+slow and fast, against 0.94, 1.19 and 1.0 LSB for the transistors. At tt the inputs sit on
+code 7 to within the loop's 1/16 LSB, so the model's codes are all 7 and the transistors' step
+to 8 once. At slow transistors and 105 C, started from a supply ramp, the transistors' first six
+kept codes still move between 13 and 15 while the shaper's bias settles, and then stay at 14.
 
 ## Registers
 
@@ -204,8 +212,8 @@ and one `.noise` run, at the run's own corner and mismatch sample.
 ## Layout
 
 vt_comp and vt_shaper are drawn together as vt_core by `layout/vt_core.tcl` (Magic, the kit's
-device generators), 135.6 um by 503.0 um (bounding box of the GDS that `make layout` builds at
-0a8735c). The two samplers and their hold capacitors form one common-centroid group at the
+device generators), 134.3 um by 500.5 um (bounding box of the GDS that `make layout` builds at
+e8bc887). The two samplers and their hold capacitors form one common-centroid group at the
 centre, with the copiers and the holder beside it. The comparator is mirrored about its
 axis, with its latch pair drawn as a cross quad. `signoff/vt_core.toml` checks DRC and LVS and runs the
 comparator row on the extracted core; every bench of `signoff/veetad.toml` runs the core

@@ -207,13 +207,17 @@ the repository.
   +0.15 to +0.18 LSB at 105 C (1.4 K of slope), neither of which the one-point trim of R2 can take
   out. Reading the sweep without electronic noise changed the 3 sigma figures by less than 0.1 K.
   The rows stay in `signoff/pending`; the core is mended next.
-- **At slow the holder fails at 105 C.** The model bench's characterisation of the extracted core
+- **At slow the holder failed at 105 C.** The model bench's characterisation of the extracted core
   at ss, 3.0 V, 105 C found the holder returning -0.88 to -1.0 LSB whatever its input, five
   conversions in a row, with h and gh at 2.31 V and hs at 3.0 V (our run of the characterisation's core deck at
-  that point, on the circuit of 72400d7). The slow model figures carry it:
-  the nominal slow run reads +3.41 / -4.95 C trimmed. The top bench at slow, 105 C could not
-  confirm it: its operating point failed ("Transient op failed, timestep too small"), which is
-  review finding F24.
+  that point, on the circuit of 72400d7). Latch H was never set there; the cause and the fix
+  are under "Slow transistors at 105 C" below.
+- **Two tt samples read low at single hot temperatures** (clean-clone CI run of e8bc887). Samples
+  3 and 4 read up to 3.2 K low at single temperatures from 50 to 105 C, where their neighbours
+  read within 1 K. Their characterised comparator offset is +1.7 and +2.0 LSB at 105 C, the
+  largest of the 12 tt runs (the others reach +0.4 LSB at most), and such an offset can take the
+  residue out of the holder's linear range, which the model clamps. We have not traced those
+  readings further. They set row inaccuracy_low at tt (-5.01 C).
 - **The untrimmed stretch rows are out of reach by design.** 12 samples scatter the untrimmed
   error by about 6 K (1 sigma), close to the 7.6 K PTAT gain scatter that the trim range was sized
   for, so 3 sigma is 14 to 23 K against +-8 C. The rows gate nothing and are printed as missed.
@@ -243,6 +247,81 @@ the repository.
 - **`make trimmed` found no trim word** in its first run: it looked for a figure line, while the
   model bench prints the word in a sentence ("model bench: trim word 12, offset -2 dout"). It now
   reads that line and fails when it is missing.
+
+## Slow transistors at 105 C
+
+The slow corner's own runs are at -40 C, so the whole circuit had not converted at ss and
+105 C until the top bench could start there from a supply ramp (`ramp = 1`: both supplies
+from 0 V in 1 us, reset held until 20 us). Rows convert_slow_hot and model_agreement_slow_hot
+run it at 3.0 and 3.6 V.
+
+- **The converter read 3 LSB low at ss, 3.0 V, 105 C.** On 79a09d4, with vt_core extracted,
+  all 16 kept codes were 11 against the nominal 14.09 (`signoff sim ... top --corner slow --at
+  temp=105 --at vdd=3.0 --at ramp=1`), and the model's characterisation refused the core
+  (residue gain -0.998, offset -0.961 LSB).
+- **Cause: latch H was never set.** In a copy of the shaper deck with probes at the slow, hot
+  crossing (ss, 3.0 V, 105 C, wcs), with every bias settled, qh stayed low in every RES, so h
+  stayed on the hold cascode, sx stayed near VSS through ph2 and the holder tracked no residue
+  (I_RES about -1 LSB throughout). The set input prs followed pren through two slow inverters,
+  and pren itself waited for pfe, two more slow inverters behind pfn. pren was low for only
+  about 5 ns before ph2 cleared latch F, and prs dipped to 1.5 V, while the clear (hrn =
+  NAND(pha, ph2n)) was held until ph2 rose. At tt the same chain left pren low for about 8 ns
+  and set the latch 3 ns before ph2 rose, so the margin was thin at every corner.
+- **vph and vpre were low only while the bias started.** In the whole-circuit run from the
+  ramp (79a09d4, a copy of the top deck with probes) the shaper's bias lines were still
+  charging when reset was released: vbn was 0.70 of its 0.74 V at 19.9 us, vph 0.49 V below
+  VDDA and vpre 4 mV. By 26 us vph was 1.03 V below VDDA and vpre 2.31 V, and they stayed there
+  while qh stayed low. The two reset and two settling conversions cover that start.
+- **Attempt 1: hrn = NAND(pha, ph2n, qfn).** qfn rises at the rise of ph2, before the level
+  shifter's ph2n falls, so hrn pulsed low and cleared the latch in every conversion: 0.81 LSB
+  at tt on the schematic (shaper deck copy).
+- **Attempt 2, kept: the clear ends at phf.** hrn = NAND(pha, hx) with hx = NOR(qf, ph2), which
+  is high from the fall of ph2 until phf sets latch F, and the latch is set by pren directly;
+  the four slow inverters are gone. hx cannot pulse at the rise of ph2, because ph2 itself
+  clears latch F. Shaper deck copy on the schematic: 0.020 LSB at the slow, hot crossing and
+  0.031 LSB at tt (0.034 before).
+- **The shaper bench stopped at ff, 3.6 V, -40 C** with "timestep too small" at the start of a
+  phase edge (0.27 us on the schematic, 0.67 us extracted) once the latch changed; reltol 1e-5
+  or trtol 50 or 30 passed, and at trtol 100 four variants of the new gate (stack order, wider
+  devices) failed. The bench now runs at trtol 50. On the schematic at that crossing the core
+  before the change took 101 CPU-s at trtol 50 as at 100, and the new core 108 CPU-s (our runs).
+- **Top bench after the fix** (`signoff sim`, e8bc887's core): mean codes 14.06 and 14.00 at 3.0
+  and 3.6 V against 14.09, and the model 0.125 and 0 LSB from them. The run from the ramp costs
+  about as much as a corner's run from the operating point: the 20 us before reset is released
+  took 1.8 CPU-minutes, because the clock-edge breakpoints start only just before the release.
+
+- **How the listed figures moved** (clean-clone CI run of e8bc887 against that of 0a8735c, both
+  with vt_core extracted). Residue 0.156 / 0.285 / 0.112 LSB at tt / slow / fast against 0.121 /
+  0.242 / 0.082, and 0.203 LSB worst of 20 samples against 0.165: the logic rows of the shaper
+  were drawn again, and the extracted couplings moved with them. Holder range error 0.088 and
+  0.076 LSB at tt and fast against 0.052 and 0.062, and still no figure at slow (conversion 3
+  reaches +2.41 LSB). Trimmed inaccuracy +4.31 / -5.01 C at tt, +3.13 / -3.81 C at slow and
+  +4.32 / -4.26 C at fast (3 sigma of 12 samples) against +4.53 / -4.75, +7.83 / -10.12 and
+  +4.62 / -4.26 C: slow, where the holder had stopped at 105 C, now meets both rows.
+- **After power-up at slow, 105 C the first kept codes still move.** In that CI run the 16 kept
+  codes at 3.0 V were 13 14 14 14 15 15 and then 14 throughout, and at 3.6 V 15 14 15 13 14 13
+  and then 14, while the shaper's bias lines settle (above); the residue trajectory over them is
+  1.9 and 2.0 LSB. Row residue_trajectory is judged at the corners' own runs, which start from
+  the operating point, and the decimator discards the first frame after reset.
+
+The holder's cascode XMHC, the precharge replica's cascode XMRC and the holder XMH stay
+saturated. Copies of the shaper deck with probes on e8bc887's core, extracted, over the
+transient from 1 us on:
+
+| corner | VDDA - vph | vpre | VSG of XMHC | VSD of XMH |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 1.04 V | 2.52 to 2.57 V | 0.80 to 0.85 V | 0.18 to 0.23 V |
+| ss, 3.0 V, -40 C (slow) | 1.07 V | 2.13 to 2.17 V | 0.87 to 0.93 V | 0.14 to 0.19 V |
+| ff, 3.6 V, 105 C (fast) | 1.01 V | 2.92 to 2.99 V | 0.72 to 0.77 V | 0.23 to 0.28 V |
+| ss, 3.0 V, 105 C | 1.02 V | 2.29 to 2.32 V | 0.76 to 0.82 V | 0.19 to 0.24 V |
+| ss, 3.6 V, 105 C | 1.07 V | 2.85 to 2.90 V | 0.79 to 0.85 V | 0.21 to 0.27 V |
+| ff, 3.0 V, 105 C | 0.95 V | 2.36 to 2.41 V | 0.68 to 0.73 V | 0.21 to 0.26 V |
+
+A static study of our own (the bias lines, the replica and the holder as a diode at 6 LSB, with
+an ideal 4 LSB sink on ibias) gave the margin of VSD over the model's saturation voltage vdss
+at tt, ss and ff, 3.0 and 3.6 V, -40 and 105 C: 62 to 79 mV for XMH, 187 to 563 mV for XMHC
+and 172 to 552 mV for XMRC. XMH has the least, because its cascode gate vph is a diode at a
+fixed current density.
 
 ## Corner crossings (review finding F7)
 
@@ -281,6 +360,11 @@ extracted.
   0.05 LSB every crossing fails, as the signoff corners do (row residue, pending). On 60c4e50 they
   were 0.91 to 1.76 LSB. The slow, hot crossing stays the worst, and the fourth layout did not
   move it; the next layout of the fine switch must be checked against it.
+- **After the latch H change** (our `make crossings CROSSINGS_BENCHES="comparator shaper"` on
+  e8bc887, shaper bench at trtol 50). Comparator 34.3 to 55.4 ns, worst at fast_wcs, 105 C, and
+  53.5 ns at slow_hot, 105 C. Shaper 0.32 (slow_hot), 0.12 (fast_cold), 0.15 (fast_hot_low),
+  0.27 (slow_bcs) and 0.15 LSB (fast_wcs): the slow, hot crossing fell from 0.90 LSB, because the
+  holder now tracks there, and the others moved by 0.02 to 0.05 LSB with the redrawn logic rows.
 
 ## Temperature sweep (review finding F10)
 
@@ -390,6 +474,10 @@ the third is our sweep of ba9a799 with an analog breakpoint on both clock edges;
   1c82baf (the old core) and of 828d947 gave -0.77 and +0.02 against -1.55 and +0.64 LSB for
   samples 1 and 2. Without mismatch the extracted core's offset is -0.12 LSB (our `signoff sim
   ... offset --samples 0` of 828d947).
+- **Row comparator_offset met after the latch H change of e8bc887.** Its clean-clone CI run
+  gave -1.19 to +1.05 LSB in 20 samples (0.70 LSB rms). No device of vt_comp changed; the redrawn
+  logic rows of the shaper renumbered the extracted devices, so this is another draw of the same
+  latch, and the row keeps a small margin.
 - **The latch pair is the whole offset.** In our ngspice runs of copies of the offset deck
   (schematic of 828d947, tt, 8 seeds), with mismatch left on one group of devices at a time
   (mm_ok = 0 on the rest), the latch pair gave 0.578 LSB rms, every device of vt_comp together

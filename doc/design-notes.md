@@ -273,8 +273,8 @@ run it at 3.0 and 3.6 V.
   VDDA and vpre 4 mV. By 26 us vph was 1.03 V below VDDA and vpre 2.31 V, and they stayed there
   while qh stayed low. The two reset and two settling conversions cover that start.
 - **Attempt 1: hrn = NAND(pha, ph2n, qfn).** qfn rises at the rise of ph2, before the level
-  shifter's ph2n falls, so hrn pulsed low and cleared the latch in every conversion: 0.81 LSB
-  at tt on the schematic (shaper deck copy).
+  shifter's ph2n falls, so hrn pulsed low and cleared the latch in every conversion, and the
+  holder returned -0.82 LSB whatever its input (shaper deck copy at tt, schematic).
 - **Attempt 2, kept: the clear ends at phf.** hrn = NAND(pha, hx) with hx = NOR(qf, ph2), which
   is high from the fall of ph2 until phf sets latch F, and the latch is set by pren directly;
   the four slow inverters are gone. hx cannot pulse at the rise of ph2, because ph2 itself
@@ -289,7 +289,6 @@ run it at 3.0 and 3.6 V.
   and 3.6 V against 14.09, and the model 0.125 and 0 LSB from them. The run from the ramp costs
   about as much as a corner's run from the operating point: the 20 us before reset is released
   took 1.8 CPU-minutes, because the clock-edge breakpoints start only just before the release.
-
 - **How the listed figures moved** (clean-clone CI run of e8bc887 against that of 0a8735c, both
   with vt_core extracted). Residue 0.156 / 0.285 / 0.112 LSB at tt / slow / fast against 0.121 /
   0.242 / 0.082, and 0.203 LSB worst of 20 samples against 0.165: the logic rows of the shaper

@@ -410,3 +410,9 @@ that it misses.
      - misses ``convert``
      - Clear ends at phf; set by pren directly.
      - Rows ``convert_slow_hot``, ``model_agreement_slow_hot``.
+   * - F26
+     - ss, 3.0 V, -40 C from power-up: reset conversions leave the holder several LSB off; codes
+       reach 4 at input 0.91 LSB until conversion 15.
+     - misses ``residue_reset``
+     - None; the decimator discards that frame.
+     - Open: row ``residue_reset`` at slow.

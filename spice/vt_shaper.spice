@@ -74,9 +74,9 @@ XAP api vbn VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u m=
 XAPC pd vnc api VSS sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * RESET SAMPLES
-* In a reset conversion (ph1 without phs) each sampler takes 8 LSB from its own units, so
-* every cell settles as in a conversion and the holder lands at its bias point. Otherwise
-* the units run into VSS: switched off they would swing to VDDA and kick vbpf.
+* In a reset conversion (ph1 without phs) each sampler takes 8 LSB from its own units, so every cell
+* settles and the holder lands at its bias point (not at slow, -40 C, after power-up: datasheet, timing).
+* Otherwise the units run into VSS: switched off they would swing to VDDA and kick vbpf.
 XQN1 qsn ph1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u ; qsn = NAND(ph1, phsn)
 XQN2 qsn phsn VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XQN3 qsn ph1 qn1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u

@@ -41,7 +41,7 @@ bipolars; fast is ff, 3.6 V, 105 C with bcs.
 | convert_typical, convert: mean of 16 codes against 15 (T + 50 C) / 165 K (top) | extracted core | <= 0.5 LSB at tt, <= 1.0 LSB | 0.06 LSB | 0.22 LSB | 0.28 LSB |
 | convert_slow_hot: the same at slow transistors, 105 C, 3.0 / 3.6 V, from a supply ramp (top) | extracted core | <= 1.0 LSB | | 0.03 / 0.09 LSB | |
 | convert_unsaturated: codes that differ in 16 conversions (top) | extracted core | >= 1 | | 1 | 1 |
-| residue_trajectory: peak-to-peak of the residue over 16 conversions (top) | extracted core | <= 1.25 LSB | 0.94 LSB | 1.19 LSB | 1.00 LSB |
+| residue_trajectory: peak-to-peak of the running sum of the mean code minus each code, conversions 5 to 20 after reset, started from the operating point, not the sampled residue after power-up (top) | extracted core | <= 1.25 LSB | 0.94 LSB | 1.19 LSB | 1.00 LSB |
 | vce_converting: largest V_CE of any npn13G2 while converting (top) | extracted core | < 1.5 V | 0.70 V | 0.79 V | 0.62 V |
 | model_agreement: model mean code against the transistors' (top) | model and extracted core | <= 0.3 LSB | 0.0625 LSB | 0.0625 LSB | 0.0625 LSB |
 | model_agreement_slow_hot: the same at slow transistors, 105 C, 3.0 / 3.6 V (top) | model and extracted core | <= 0.3 LSB | | 0.125 / 0 LSB | |
@@ -52,12 +52,12 @@ bipolars; fast is ff, 3.6 V, 105 C with bcs.
 | residue: full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.156 LSB | 0.285 LSB | 0.112 LSB |
 | residue_mismatch: 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.203 LSB, all 20 outside | | |
 | residue_range: error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.088 LSB | no figure | 0.076 LSB |
-| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.369 LSB | no figure | 0.289 LSB |
+| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.369 LSB | failing: from power-up the holder is left several LSB off (top, ramp = 1), and the holder bench gives no figure | 0.289 LSB |
 | comparator: decision on 1/16 LSB at -40 / 105 C (comparator, both configurations) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
 | comparator_offset: 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.19 to +1.05 LSB | | |
 | dac_inl: 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
 | trim_reach_up, trim_reach_down, trim_monotonic: word 0 / 31 against 16 at 27 C (trim) | schematic | beyond +-22.8 K, monotonic | +25.1 / -27.1 K, monotonic | | |
-| resolution: rms of 64 frames at 25 C, `.noise` estimate (model) | model | <= 200 mK | 146 mK | 157 mK | 139 mK |
+| resolution: rms of 64 frames at 25 C, `.noise` estimate of the sampler gates alone, copier and holder noise left out (model) | model | <= 200 mK | 146 mK | 157 mK | 139 mK |
 | inaccuracy_high, inaccuracy_low: after the trim at 25 C, mean +- 3 sigma of 12 samples (model) | model | within +-4.0 C | +4.31 / -5.01 C | +3.13 / -3.81 C | +4.32 / -4.26 C |
 | untrimmed_high, untrimmed_low (stretch): word 16, no offset, 12 samples (model) | model | within +-8 C | +20.6 / -15.8 C | +17.1 / -18.0 C | +22.2 / -14.0 C |
 | logic_bench, logic_reset: failed checks and unknown outputs (logic, Icarus) | RTL | 0, 0 | 0, 0 | | |
@@ -84,7 +84,9 @@ Open rows, each with its reason in `signoff/pending`:
   the fine switch's gate lines couple into the hold nodes, and the extracted error is two to
   six times the limit (`doc/design-notes.md`, vt_core drawn and extracted). The holder bench
   gives no figure at slow, where its conversion 3 reaches only +2.41 LSB of the +2.5 LSB that it
-  must pass.
+  must pass. Row residue_reset fails at slow: from power-up the reset conversions leave the
+  holder several LSB off and the loop settles only by conversion 15 (datasheet, conversion
+  timing).
 - The trimmed inaccuracy. The extracted core's residue error and the in-loop sampling shift
   change with temperature and leave a slope through 25 C that the one-point trim cannot remove,
   and two tt samples, whose characterised comparator offset is the largest (+1.7 and +2.0 LSB

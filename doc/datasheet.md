@@ -65,8 +65,13 @@ residue. 64 conversions make one frame of 80 us. Phases are registered in `rtl/v
 | RES (ticks 0 to 16) | high | | 1 to 6 | 1 to 5 | 7 to 9 | 10 to 14 | 16 | |
 
 The DAC takes each trial code at tick 0 of its cycle and the final code at tick 0 of RES.
-Reset, and every change of the trim word, start two reset conversions (ph1 without phs),
-which set the holder to its bias point, and the decimator discards its first frame.
+Reset, and every change of the trim word, start two reset conversions (ph1 without phs), and
+the decimator discards its first frame. At tt and fast the reset conversions set the holder to
+its bias point (row residue_reset). At slow (ss, 3.0 V, -40 C), just after power-up (supplies
+ramped from 0 V, reset held for 20 us), they do not: the holder is left several LSB off, and
+the loop settles only by conversion 15, within the discarded frame (our top bench run at slow
+with ramp = 1 on 0516ab0, extracted core: kept codes 0 0 0 4 0 0 0 1 1 3, then 0 and 1, at an
+input of 0.91 LSB).
 
 ## Specification
 
@@ -84,7 +89,7 @@ as a schematic; model means the real-number model characterised in the same run.
 | convert | <= 1.0 LSB | 0.28 LSB | fast | 0.72 LSB | extracted |
 | convert_slow_hot | <= 1.0 LSB | 0.09 LSB | slow, 105 C, 3.6 V | 0.91 LSB | extracted |
 | convert_unsaturated | >= 1 | 1 | slow, fast | 0 | extracted |
-| residue_trajectory | <= 1.25 LSB | 1.19 LSB | slow | 0.06 LSB | extracted |
+| residue_trajectory | <= 1.25 LSB | 1.19 LSB | slow | 0.06 LSB | extracted; running sum of mean code minus each code, conversions 5 to 20, from the operating point |
 | vce_converting | < 1.5 V | 0.79 V | slow | 0.71 V | extracted |
 | model_agreement | <= 0.3 LSB | 0.0625 LSB | every corner | 0.24 LSB | model against extracted |
 | model_agreement_slow_hot | <= 0.3 LSB | 0.125 LSB | slow, 105 C, 3.0 V | 0.175 LSB | model against extracted |
@@ -95,14 +100,14 @@ as a schematic; model means the real-number model characterised in the same run.
 | residue | <= 0.05 LSB | 0.285 LSB | slow | missed by 0.235 LSB | extracted |
 | residue_mismatch | <= 0.05 LSB | 0.203 LSB | tt, sample 1 of 20 | missed by 0.153 LSB | extracted |
 | residue_range | <= 0.05 LSB | 0.088 LSB, no figure at slow | tt | missed by 0.038 LSB | extracted |
-| residue_reset | <= 0.5 LSB | 0.369 LSB, no figure at slow | tt | 0.131 LSB, slow not measured | extracted |
+| residue_reset | <= 0.5 LSB | failing at slow; 0.369 LSB at tt, 0.289 LSB at fast | slow | missed: from power-up the holder is left several LSB off (conversion timing), and the holder bench gives no figure there | extracted |
 | comparator | <= 60 ns | 53.5 ns | slow, 105 C | 6.5 ns | extracted |
 | comparator_offset | within +-1.5 LSB | -1.19 LSB | tt, sample 16 of 20 | 0.31 LSB | extracted |
 | dac_inl | <= 0.8 K (3 sigma) | 0.61 K | tt, 20 samples | 0.19 K | schematic |
 | trim_reach_up | >= 22.8 K | 25.1 K | tt | 2.3 K | schematic |
 | trim_reach_down | <= -22.8 K | -27.1 K | tt | 4.3 K | schematic |
 | trim_monotonic | every step lowers the reading | yes | tt | | schematic |
-| resolution | <= 200 mK rms | 157 mK | slow | 43 mK | model (`.noise` estimate) |
+| resolution | <= 200 mK rms | 157 mK | slow | 43 mK | model (`.noise` estimate; copier and holder noise left out) |
 | inaccuracy_high | within +-4.0 C (3 sigma) | +4.32 C | fast, 12 samples | missed by 0.32 C | model |
 | inaccuracy_low | within +-4.0 C (3 sigma) | -5.01 C | tt, 12 samples | missed by 1.01 C | model |
 | untrimmed_high (stretch) | within +-8 C (3 sigma) | +22.2 C | fast, 12 samples | missed by 14.2 C | model |
@@ -115,10 +120,12 @@ as a schematic; model means the real-number model characterised in the same run.
 | flow_derate | >= 5% | 5% | | 0 | OpenROAD |
 
 At tt, slow and fast the trimmed inaccuracy reads +4.31 / -5.01 C, +3.13 / -3.81 C and
-+4.32 / -4.26 C (3 sigma). The comparator offset row is met in this run's draw of 20 samples
-(0.70 LSB rms), but the latch pair is the one whose offset missed the row in an earlier draw, so
-its margin is small. The missed rows stand in `signoff/pending` with their causes. The untrimmed rows are stretch rows and
-are missed by design, because the PTAT gain scatter that the trim is sized for is 7.6 K (1 sigma).
++4.32 / -4.26 C (3 sigma). At slow transistors and 105 C the whole circuit converts, and the
+model agrees with it to 0.125 LSB (rows convert_slow_hot and model_agreement_slow_hot). The
+comparator offset row is met in this run's draw of 20 samples (0.70 LSB rms), but the latch pair
+is the one whose offset missed the row in an earlier draw, so its margin is small. The missed
+rows stand in `signoff/pending` with their causes. The untrimmed rows are stretch rows and are
+missed by design, because the PTAT gain scatter that the trim is sized for is 7.6 K (1 sigma).
 
 ![Reading error after the trim](error_trimmed.png)
 
@@ -194,6 +201,10 @@ and one `.noise` run, at the run's own corner and mismatch sample.
 - The electronic noise is a `.noise` estimate: the noise of the two sampler gates in the
   sampling phase, referred to the input current and integrated to an rms value a conversion.
   ngspice has no periodic noise analysis, so the noise of the switching itself is not in it.
+  The copiers and the holder do not act in that deck, so the estimate leaves their noise out,
+  although their sampled noise adds to the fed residue every conversion and passes the error
+  feedback unshaped, as the samplers' noise does; row resolution's figure lacks their share,
+  which we have not estimated.
 - The noise of the shaping comes from the model's own loop. Its residue trajectory over the
   16 kept conversions must agree in size with the top bench's (plot below).
 - The core terms are linear between -40 and 105 C. At tt, 27 C the interpolated residue offset

@@ -584,6 +584,13 @@ the third is our sweep of ba9a799 with an analog breakpoint on both clock edges;
      0.020 and 0.13 LSB and range error 0.027, 0.035 and 0.021 LSB at tt, slow and fast
      (`signoff sim ... holder --corner C`, schematic, 2026-12-22).
 
+- **From power-up at slow, -40 C the reset conversions still leave the loop off** (not fixed,
+  cause not traced). `signoff sim ... top --corner slow --at temp=-40 --at vdd=3.0 --at ramp=1` on
+  0516ab0 (extracted core, 2026-12-24): kept codes 0 0 0 4 0 0 0 1 1 3 1 1 0 1 1 0 at an input of
+  0.91 LSB, running sum spanning 3.69 LSB against 1.19 LSB from the operating point. The loop
+  settles by conversion 15, inside the frame that the decimator discards; row residue_reset is
+  held failing at slow in `signoff/pending`.
+
 - **residue_mismatch is still missed.** The 20-sample run of the shaper bench at tt
   (`signoff sim ... shaper --corner tt`, schematic, 2026-12-22) gives 0.017 LSB nominal and a worst
   of 0.067 LSB (sample 1), two samples above 0.05, sigma 0.017. In every sample the error at code 0

@@ -356,8 +356,8 @@ that it misses.
        header's reltol, 59 at 1e-3). The core is taken at -40 and 105 C in one ngspice process,
        started settled, with reltol 1e-3; the shaper, holder and offset benches run at a looser
        trtol. Cap 180 CPU-minutes.
-     - ``README.md`` run-time table (final CI run, e05b1eb): the model bench 1.92 minutes a run
-       (aim 1.0, limit 1.5), the shaper bench 1.38 minutes a run, 239.7 CPU-minutes in all, over
+     - ``README.md`` run-time table (final CI run, 173d045): the model bench 1.87 minutes a run
+       (aim 1.0, limit 1.5), the shaper bench 1.38 minutes a run, 247.9 CPU-minutes in all, over
        the cap; open in
        ``signoff/pending`` as ``signoff_cost``. Design notes (model and agreement, benches and
        ngspice).

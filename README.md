@@ -97,7 +97,7 @@ for (7.6 K, 1 sigma) puts 3 sigma near 20 K. Stretch rows gate nothing.
 
 ## Run time
 
-The final clean-clone CI run, of e05b1eb on 2026-12-24, took 2596 s (43 min 16 s) on 8 cores and
+The final clean-clone CI run, of 173d045 on 2026-12-24, took 2852 s (47 min 32 s) on 8 cores and
 gave every figure of the results table unchanged. Each ngspice run has one thread. The time of
 each bench, summed over its runs, is taken from the start and end times of each run folder in that
 CI run (the times of `run.sp` or `command.log.cmd` and of `run.log` or `command.log`), so runs that
@@ -106,33 +106,33 @@ higher than its wall time (5.9 CPU-minutes on 2 cores in our run of 905087f).
 
 | bench | runs | time |
 |---|---|---|
-| top | 3 corners and slow at 105 C, 3.0 and 3.6 V, with the model at each | 82.7 min (16.5 min a run) |
-| model | 3 corners, each with 12 mismatch samples | 74.7 min (1.92 min a run, 2.22 at most) |
+| top | 3 corners and slow at 105 C, 3.0 and 3.6 V, with the model at each | 87.2 min (17.4 min a run) |
+| model | 3 corners, each with 12 mismatch samples | 72.9 min (1.87 min a run, 2.17 at most) |
 | shaper | 3 corners and 20 mismatch samples | 31.8 min (1.38 min a run) |
-| offset | 20 mismatch samples | 9.7 min |
-| holder | 3 corners | 8.5 min |
-| dac | 20 mismatch samples | 7.1 min |
-| startup | 3 corners, each also at -40 and 105 C | 5.1 min |
-| comparator (veetad.toml) | slow at -40 and 105 C | 4.7 min |
-| comparator (vt_core.toml) | slow at -40 and 105 C | 4.3 min |
+| holder | 3 corners | 9.8 min |
+| offset | 20 mismatch samples | 9.2 min |
+| dac | 20 mismatch samples | 8.2 min |
+| comparator (vt_core.toml) | slow at -40 and 105 C | 6.1 min |
+| comparator (veetad.toml) | slow at -40 and 105 C | 5.8 min |
+| startup | 3 corners, each also at -40 and 105 C | 4.3 min |
 | flow | once | 2.8 min wall |
 | trim | tt | 0.8 min |
-| stab | 3 corners | 0.6 min |
+| stab | 3 corners | 0.5 min |
 | logic | once | 0.1 min |
 | DRC, LVS, extraction and the layout fault (vt_core.toml) | once | under 0.5 min (the checks' own times) |
-| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 5.3 + 1.3 + 0.1 min |
-| all benches | | 239.7 min |
+| planted faults: sampler length (model), start-up kick, decimator | 3 + 3 + 1 | 7.0 + 1.3 + 0.1 min |
+| all benches | | 247.9 min |
 
 This is over the 180 CPU-minute cap and over the 30 minutes that CI aims at, and it stands in
-`signoff/pending` as signoff_cost. The CI run of e8bc887, with the same circuit and benches, took
-213.8 minutes by the same count (2315 s on 8 cores), so the count moves by about 10% from run to
-run on this machine. The two runs at slow transistors and 105 C add 33.2 minutes, and the shaper
-bench at trtol 50 took 1.38 minutes a run against 0.83 at trtol 100 in the CI run of 905087f.
-The top and model benches took 16.5 and 1.92 minutes a run against 10.6 and 1.36 in that run, and
-not because of this change: on this machine the model bench's nominal tt run took 119 s on both
-79a09d4 and e8bc887, run side by side, and the top bench at tt took 15.7 minutes on 79a09d4 beside
-three top runs of e8bc887 that took 16.6 minutes together with their model (our `signoff sim`
-runs of 2026-12-23).
+`signoff/pending` as signoff_cost. The CI runs of e8bc887 and e05b1eb, with the same circuit and
+benches, took 213.8 and 239.7 minutes by the same count (2315 and 2596 s on 8 cores), so the count
+moves by up to 16% from run to run on this machine. The two runs at slow transistors and 105 C
+add 36.6 minutes, and the shaper bench at trtol 50 took 1.38 minutes a run against 0.83 at trtol
+100 in the CI run of 905087f. The top and model benches took 17.4 and 1.87 minutes a run against
+10.6 and 1.36 in that run, and not because of issue 18's change: on this machine the model bench's
+nominal tt run took 119 s on both 79a09d4 and e8bc887, run side by side, and the top bench at tt
+took 15.7 minutes on 79a09d4 beside three top runs of e8bc887 that took 16.6 minutes together
+with their model (our `signoff sim` runs of 2026-12-23).
 
 ## Commands
 

@@ -52,7 +52,7 @@ bipolars; fast is ff, 3.6 V, 105 C with bcs.
 | residue: full-scale residue error (shaper) | extracted core | <= 0.05 LSB | 0.156 LSB | 0.285 LSB | 0.112 LSB |
 | residue_mismatch: 20 mismatch samples (shaper) | extracted core | <= 0.05 LSB | worst 0.203 LSB, all 20 outside | | |
 | residue_range: error beyond +2.5 and -1.5 LSB (holder) | extracted core | <= 0.05 LSB | 0.088 LSB | no figure | 0.076 LSB |
-| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.369 LSB | failing: from power-up the holder is left several LSB off (top, ramp = 1), and the holder bench gives no figure | 0.289 LSB |
+| residue_reset: residue left by the reset conversions (holder) | extracted core | <= 0.5 LSB | 0.369 LSB | failing: from power-up the holder is left several LSB off (our top run with ramp = 1 on 0516ab0, extracted core), and the holder bench gives no figure | 0.289 LSB |
 | comparator: decision on 1/16 LSB at -40 / 105 C (comparator, both configurations) | extracted core | <= 60 ns | | 40.3 / 53.5 ns | |
 | comparator_offset: 20 mismatch samples (offset) | extracted core | within +-1.5 LSB | -1.19 to +1.05 LSB | | |
 | dac_inl: 20 mismatch samples, 3 sigma (dac) | schematic | <= 0.8 K | 0.61 K | | |
